@@ -1,0 +1,31 @@
+# ----------------------------------------------------------------------------
+# Makefile   netlists, benches, tests and sign-off
+# ----------------------------------------------------------------------------
+CONFIG := signoff/kea_lowrail.toml
+
+.PHONY: all netlists benches test unit signoff pattern clean
+
+all: netlists benches
+
+netlists:
+	tclsh scripts/gen_netlists.tcl cells
+
+benches:
+	tclsh scripts/gen_benches.tcl bench
+
+# tcltest suite, then the whole sign-off run
+test: all unit signoff
+
+unit:
+	tclsh tests/all.tcl
+
+signoff:
+	signoff run $(CONFIG)
+
+# whole-macro pattern at the typical corner, with its table
+pattern: all
+	signoff sim $(CONFIG) pattern --corner tt
+	cat build/signoff/kea_lowrail.sim.pattern/spec/table.md
+
+clean:
+	rm -rf build

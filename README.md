@@ -1,0 +1,42 @@
+# kea-lowrail
+
+kea-lowrail is a 256-bit (16 words of 16 bits) sub-threshold SRAM hard macro on IHP SG13G2, built from sg13_lv devices. It is the always-on state buffer of a wireless image-sensor node. The array runs from 0.6 to 0.8 V, holds its data at 0.4 V, and offers a March C- test mode on 1.2 V logic.
+
+The bit cell has ten transistors. A four-transistor read buffer touches the storage nodes only through gates, and its foot is held at VDDA on every unaccessed row, so unaccessed read stacks leak almost nothing into the read bitline. A write turns off the header of the addressed row, so the cell's pull-ups lose their supply and the access devices win without a ratioed fight.
+
+## 1. Block diagram
+
+```
+ pins (1.2 V)   test mux      input buffers    input registers   row decoder   row drivers
+ CLK A D WE ──► (VDDH, TM) ─► (VDDH to VDDA) ─► (VDDA, CLK rise) ─► (NAND) ────► WWL RWL FOOT header
+                                                                                      │
+ Q[15:0] ◄── level shifters ◄── SR latches ◄── StrongARM sense ◄── RBL ◄── 16 x 16 10T array
+             (VDDA to VDDH)                        ▲                          ▲
+ VREF ─────────────────────────────────────────────┘        replica column ──┘ write drivers
+```
+
+## 2. Results
+
+Every figure below comes from the schematic (no layout exists yet). The table is introduced by the run that made each figure.
+
+| Row | Corner | Figure | Source and run |
+|---|---|---|---|
+| level-shifter delay, mean plus 3 sigma | sf, 0 C, VDDH 1.32 V | 5.6 ns (limit 100 ns) | schematic, `signoff sim signoff/kea_lowrail.toml lshift --corner sf --samples 30` |
+| level-shifter leakage, worst of 30 samples | ff, 70 C, VDDH 1.32 V | 2.85 nA | schematic, `signoff sim ... lshift --corner ff --samples 30` |
+| pattern, four-cycle deck | tt, 0.6 V | 16 of 32 bits wrong | schematic, plain ngspice run of a two-write, two-read deck |
+
+No row of the specification is met yet. `signoff/pending` lists every open row and part with its reason.
+
+## 3. Tools
+
+The project needs ngspice, Tcl 8.6 with tcltest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the machine and is not part of this project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+
+## 4. Setup and use
+
+The whole-macro pattern at the typical corner, with its table:
+
+    make pattern
+
+The tests (the tcltest suite, then `signoff run` on the configuration):
+
+    make test
