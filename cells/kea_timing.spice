@@ -5,7 +5,8 @@
 
 * decode replica
 * Two clock inverters, a register output, a predecode NAND and a row NAND,
-* each in the real cells' sizes, then two more stages as margin.
+* each in the real cells' sizes, then one more stage as margin. The chain
+* must invert an even number of times, so WLEN is CLK with a late rise.
 xpd1 d1 clk  vdda vdda sg13_lv_pmos w=0.3u  l=0.13u    $ register clock inverter
 xnd1 d1 clk  vss  vss  sg13_lv_nmos w=0.15u l=0.13u
 xpd2 d2 d1   vdda vdda sg13_lv_pmos w=0.3u  l=0.13u
@@ -22,16 +23,14 @@ xnd6 d6 d5   nd6  vss  sg13_lv_nmos w=0.3u  l=0.13u
 xnd6s nd6 vdda vss vss sg13_lv_nmos w=0.3u  l=0.13u
 xpd7 d7 d6   vdda vdda sg13_lv_pmos w=0.3u  l=0.13u
 xnd7 d7 d6   vss  vss  sg13_lv_nmos w=0.15u l=0.13u
-xpd8 d8 d7   vdda vdda sg13_lv_pmos w=0.15u l=0.13u    $ margin, slow stages
+xpd8 d8 d7   vdda vdda sg13_lv_pmos w=0.15u l=0.13u    $ margin, slow stage
 xnd8 d8 d7   vss  vss  sg13_lv_nmos w=0.15u l=0.13u
-xpd9 d9 d8   vdda vdda sg13_lv_pmos w=0.3u  l=0.13u
-xnd9 d9 d8   vss  vss  sg13_lv_nmos w=0.15u l=0.13u
 
 * WLEN, falls at once with CLK
 xpe1 wlenn clk vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-xpe2 wlenn d9  vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xpe2 wlenn d8  vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 xne1 wlenn clk ne   vss  sg13_lv_nmos w=0.3u  l=0.13u
-xne2 ne    d9  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xne2 ne    d8  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
 xpe3 wlen wlenn vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 xne3 wlen wlenn vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 

@@ -17,3 +17,6 @@ Whole-macro transient time
 
 Control-section comparison
    A ``>`` inside a ``let`` of an ngspice control section is read as a redirection and writes a file. Comparisons use ``gt`` and ``lt``.
+
+Decode replica of odd length
+   The first decode replica inverted nine times, so WLEN (CLK and the replica output) was never asserted and neither reads nor writes took place. Every read returned the latches' power-up value. One margin stage was removed, so the chain inverts eight times and WLEN is CLK with a delayed rise.

@@ -23,9 +23,13 @@ Every figure below comes from the schematic (no layout exists yet). The table is
 |---|---|---|---|
 | level-shifter delay, mean plus 3 sigma | sf, 0 C, VDDH 1.32 V | 5.6 ns (limit 100 ns) | schematic, `signoff sim signoff/kea_lowrail.toml lshift --corner sf --samples 30` |
 | level-shifter leakage, worst of 30 samples | ff, 70 C, VDDH 1.32 V | 2.85 nA | schematic, `signoff sim ... lshift --corner ff --samples 30` |
-| pattern, four-cycle deck | tt, 0.6 V | 16 of 32 bits wrong | schematic, plain ngspice run of a two-write, two-read deck |
+| pattern, four-cycle deck (two writes, two reads) | tt, 0.6 V | 0 of 32 bits wrong, 173 s of CPU | schematic, plain ngspice run of a four-cycle deck made by the bench generator |
+| hold_snm, mean minus 3 sigma, 30 samples | worst of five corners (fs), 0.4 V | 91.5 mV (limit 40 mV) | schematic, `signoff sim signoff/kea_lowrail.toml hold_snm` |
+| hold_snm_low | tt, 0.3 V | 113.3 mV (stretch, above 0) | schematic, same run |
+| read_ratio, mean minus 3 sigma, 30 samples | worst of ff and fs, 0.6 V | 125.5 dB (limit 33.98 dB) | schematic, `signoff sim signoff/kea_lowrail.toml read_ratio` |
+| write_margin, mean minus 3 sigma, 30 samples | tt, 0.6 V | 118.1 mV (limit 60 mV) | schematic, `signoff sim signoff/kea_lowrail.toml write_margin --corner tt` |
 
-No row of the specification is met yet. `signoff/pending` lists every open row and part with its reason.
+The rows not in this table are not met yet. `signoff/pending` lists every open row and part with its reason.
 
 ## 3. Tools
 
