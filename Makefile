@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # Makefile   netlists, benches, tests and sign-off
 # ----------------------------------------------------------------------------
-CONFIG := signoff/kea_lowrail.toml
+CONFIG  := signoff/kea_lowrail.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists benches test unit signoff pattern clean
 
@@ -19,8 +20,9 @@ test: all unit signoff
 unit:
 	tclsh tests/all.tcl
 
+# every configuration in signoff/, each run to its end before the verdict
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # whole-macro pattern at the typical corner, with its table
 pattern: all

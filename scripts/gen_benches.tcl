@@ -6,10 +6,17 @@
 
 set folder [expr {[llength $argv] > 0 ? [lindex $argv 0] : "bench"}]
 set bits 16
+set rows 16
 
 proc range {count} {
     set result {}
     for {set i 0} {$i < $count} {incr i} { lappend result $i }
+    return $result
+}
+
+proc names {prefix count} {
+    set result {}
+    foreach i [range $count] { lappend result $prefix$i }
     return $result
 }
 
@@ -20,9 +27,10 @@ proc checkerboard {word phase} {
 # ============================================================================
 # Stimulus
 # ============================================================================
-# Operations are {write address data} or {read address expected}. Inputs
-# change at the falling clock edge ending the previous cycle, so every
-# register sees half a period of setup and of hold.
+# Operations are {write address data}, {read address expected} or {idle}.
+# Inputs change at the falling clock edge ending the previous cycle, so every
+# register sees half a period of setup and of hold. An idle cycle has no
+# clock pulse and leaves the pins as they were, with WE low.
 
 proc pin_source {name levels} {
     set points "0 {[lindex $levels 0]*vddh}"
@@ -38,13 +46,28 @@ proc pin_source {name levels} {
     return "v$name ${name}_s 0 pwl($points)\nr$name ${name}_s $name 1k\n"
 }
 
+proc clock_source {operations} {
+    set points "0 0"
+    set cycle 0
+    foreach operation $operations {
+        if {[lindex $operation 0] ne "idle"} {
+            append points " {($cycle+0.5)*per} 0 {($cycle+0.5)*per+1n} {vddh}"
+            append points " {($cycle+1)*per} {vddh} {($cycle+1)*per+1n} 0"
+        }
+        incr cycle
+    }
+    return "vclk clk_s 0 pwl($points)\nrclk clk_s clk 1k\n"
+}
+
 proc stimulus {operations} {
     global bits
     foreach name {we a0 a1 a2 a3} { set level($name) {} }
     foreach bit [range $bits] { set level(d$bit) {} }
     set data 0
+    set address 0
     foreach operation $operations {
-        lassign $operation kind address value
+        lassign $operation kind next value
+        if {$kind ne "idle"} { set address $next }
         lappend level(we) [expr {$kind eq "write"}]
         foreach bit [range 4] { lappend level(a$bit) [expr {($address >> $bit) & 1}] }
         if {$kind eq "write"} { set data $value }
@@ -52,24 +75,24 @@ proc stimulus {operations} {
     }
 
     set text "\n* clock and pins, 1 kOhm source and 1 ns edges\n"
-    append text "vclk clk_s 0 pulse(0 {vddh} {per/2} 1n 1n {per/2-1n} {per})\nrclk clk_s clk 1k\n"
+    append text [clock_source $operations]
     foreach name [lsort -dictionary [array names level]] {
         append text [pin_source $name $level($name)]
     }
     return $text
 }
 
-proc fixture {} {
+# Supplies and reference are lines of SPICE, so that the standby deck can
+# lower VDDA after its accesses.
+proc fixture {supply reference} {
     global bits
     set pins {}
     set controls {}
     set outputs {}
     foreach bit [range 4] { lappend pins a$bit; lappend controls ca$bit }
     foreach bit [range $bits] { lappend pins d$bit; lappend controls cd$bit; lappend outputs q$bit }
-    set text "\n* supplies\n"
-    append text "vdda vdda 0 {vdd}\nvddh vddh 0 {vddh}\n"
-    append text "\n* read reference through its bench resistor\n"
-    append text "vref vref_s 0 {vdd-0.15}\nrref vref_s vref 10k\n"
+    set text "\n* supplies\n$supply\nvddh vddh 0 {vddh}\n"
+    append text "\n* read reference through its bench resistor\n$reference\nrref vref_s vref 10k\n"
     append text "\n* test mode off, controller inputs held low\n"
     append text "vtm tm_s 0 0\nrtm tm_s tm 1k\n"
     foreach control [concat $controls cwe] { append text "r$control $control tm_s 10k\n" }
@@ -80,75 +103,70 @@ proc fixture {} {
     return $text
 }
 
+set plain_supply    "vdda vdda 0 {vdd}"
+set plain_reference "vref vref_s 0 {vdd-0.15}"
+
 # ============================================================================
-# Read check
+# Decks and expectations
 # ============================================================================
-# Every read bit is sampled at the falling clock edge that ends its cycle and
-# compared with VDDH/2. The smallest distance from VDDH/2 is printed as well.
 
-proc read_check {operations} {
-    global bits
-    set cycles {}
-    set expected {}
-    set cycle 0
-    foreach operation $operations {
-        lassign $operation kind address value
-        if {$kind eq "read"} {
-            lappend cycles $cycle
-            lappend expected $value
-        }
-        incr cycle
-    }
-    set text "compose cycles values $cycles\n"
-    foreach bit [range $bits] {
-        set values {}
-        foreach word $expected { lappend values [expr {($word >> $bit) & 1}] }
-        append text "compose expect$bit values $values\n"
-    }
-    append text "let errors = 0\nlet margin = vddh\nlet index = 0\n"
-    append text "while index lt [llength $cycles]\n"
-    append text "  let sample = (cycles\[index\] + 1) * per - 1n\n"
-    foreach bit [range $bits] {
-        append text "  meas tran level find v(q$bit) at=\$&sample\n"
-        append text "  let high = level gt vddh / 2\n"
-        append text "  if high ne expect$bit\[index\]\n    let errors = errors + 1\n  end\n"
-        append text "  let distance = abs(level - vddh / 2)\n"
-        append text "  if distance lt margin\n    let margin = distance\n  end\n"
-    }
-    append text "  let index = index + 1\nend\n"
-    return $text
-}
-
-proc period_lines {} {
-    return "let vdd = v(vdda)\[0\]\nlet vddh = v(vddh)\[0\]\nlet per = 1e-6\nif vdd lt 0.55\n  let per = 2e-6\nend\n"
-}
-
-proc deck {title operations saves measures} {
-    set cycles [llength $operations]
+proc deck {title operations body {supply ""} {reference ""}} {
+    global plain_supply plain_reference
+    if {$supply eq ""} { set supply $plain_supply }
+    if {$reference eq ""} { set reference $plain_reference }
     set text "$title\n"
     append text "* Generated by scripts/gen_benches.tcl, do not edit.\n"
     append text ".include \$ROOT/cells/kea_array.spice\n.include \$ROOT/cells/kea_core.spice\n"
     append text "\n* clock period, longer below 0.55 V\n.param per = {vdd < 0.55 ? 2u : 1u}\n"
-    append text [fixture]
+    append text [fixture $supply $reference]
     append text [stimulus $operations]
-    append text "\n.tran 1n {[expr {$cycles + 0.25}]*per} 0 20n\n.save $saves\n"
-    append text "\n.control\nset nomeasout\nrun\n"
-    append text [period_lines]
-    append text $measures
-    append text ".endc\n.end\n"
+    append text $body
+    append text ".end\n"
     return $text
 }
 
-proc write_deck {name text} {
+# Waveforms for scripts/read_check.tcl: pins, SAE, VREF and every RBL.
+proc wave_body {end file {saves ""} {measures ""}} {
+    global bits
+    set vectors [concat clk vdda vddh vref [names q $bits]]
+    append saves " v(clk) v(vdda) v(vddh) v(vref) v(xdut.sae)"
+    foreach bit [range $bits] { append saves " v(q$bit) v(xdut.rbl$bit)" }
+    set text "\n.tran 1n {$end*per} 0 20n\n.save [string trim $saves]\n"
+    append text "\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    append text "let sae = v(xdut.sae)\n"
+    foreach bit [range $bits] { append text "let rbl$bit = v(xdut.rbl$bit)\n" }
+    append text "wrdata $file [join $vectors] sae [join [names rbl $bits]]\n$measures.endc\n"
+    return $text
+}
+
+# One line a read: the rising CLK edge that starts it, counted from 0, and
+# the word it must return.
+proc expectations {operations end file flags} {
+    set text "# Generated by scripts/gen_benches.tcl, do not edit.\n"
+    append text "data $file\nend $end\n"
+    foreach flag $flags { append text "$flag\n" }
+    set edge 0
+    foreach operation $operations {
+        lassign $operation kind address value
+        if {$kind eq "idle"} continue
+        if {$kind eq "read"} { append text [format "read %d 0x%04X\n" $edge $value] }
+        incr edge
+    }
+    return $text
+}
+
+proc write_file {name text} {
     global folder
-    set file [open [file join $folder $name.sp] w]
+    set file [open [file join $folder $name] w]
     puts -nonewline $file $text
     close $file
 }
 
-set outputs {}
-foreach bit [range $bits] { lappend outputs v(q$bit) }
-set probes "v(vdda) v(vddh) [join $outputs]"
+proc wave_bench {name title operations flags {saves ""} {measures ""}} {
+    set end [expr {[llength $operations] + 0.25}]
+    write_file $name.sp [deck $title $operations [wave_body $end $name.dat $saves $measures]]
+    write_file $name.expect [expectations $operations $end $name.dat $flags]
+}
 
 # ============================================================================
 # pattern
@@ -158,8 +176,141 @@ foreach phase {0 1} {
     foreach word [range 16] { lappend operations [list write $word [checkerboard $word $phase]] }
     foreach word [range 16] { lappend operations [list read $word [checkerboard $word $phase]] }
 }
-set measures [read_check $operations]
-append measures "echo \"errors = \$&errors\"\n"
-append measures "let margin_mv = margin * 1000\necho \"q_margin_mv = \$&margin_mv\"\n"
-write_deck pattern [deck "kea_lowrail pattern: checkerboard and complement over 256 bits" \
-    $operations "$probes v(xdut.xrow0.hdr) v(xdut.wwl0)" $measures]
+wave_bench pattern "kea_lowrail pattern: checkerboard and complement over 256 bits" \
+    $operations margin
+
+# ============================================================================
+# unique
+# ============================================================================
+# Every word differs and so does every bit column, so a decoder that folds
+# addresses or a crossed column reads back wrong. The word's nibbles are its
+# address, its complement and two 4-bit S-boxes (PRESENT and its inverse),
+# whose bit columns share nothing with the plain ones. Two single-bit
+# rewrites follow, the hardest write for a floated row supply.
+set sbox    {12 5 6 11 9 0 10 13 3 14 15 8 4 7 1 2}
+set inverse {5 14 15 8 12 1 2 13 11 4 6 3 0 7 9 10}
+
+proc unique_word {word} {
+    global sbox inverse
+    expr {$word | (($word ^ 0xF) << 4) | ([lindex $inverse $word] << 8) | ([lindex $sbox $word] << 12)}
+}
+
+set words {}
+foreach word [range 16] { lappend words [unique_word $word] }
+set columns {}
+foreach bit [range $bits] {
+    set column 0
+    foreach word [range 16] { set column [expr {$column | ((([lindex $words $word] >> $bit) & 1) << $word)}] }
+    lappend columns $column
+}
+if {[llength [lsort -unique $words]] != 16 || [llength [lsort -unique $columns]] != 16} {
+    error "unique: the word set does not tell every address and every column apart"
+}
+
+set operations {}
+foreach word [range 16] { lappend operations [list write $word [lindex $words $word]] }
+foreach word [range 16] { lappend operations [list read $word [lindex $words $word]] }
+set first [expr {[lindex $words 0] ^ 0x0001}]
+set last  [expr {[lindex $words 15] ^ 0x8000}]
+lappend operations [list write 0 $first] [list write 15 $last] [list read 0 $first] [list read 15 $last]
+wave_bench unique "kea_lowrail unique: a distinct word at every address, then one-bit rewrites" \
+    $operations margin
+
+# ============================================================================
+# access
+# ============================================================================
+# Words 0 and 15 differ in every address bit, and alternate reads of 0xFFFF
+# and 0x0000 toggle every output.
+set operations [list {write 0 0xFFFF} {write 15 0x0000}]
+foreach repeat [range 3] { lappend operations {read 0 0xFFFF} {read 15 0x0000} }
+wave_bench access "kea_lowrail access: clock to data over alternate reads of 0xFFFF and 0x0000" \
+    $operations {margin access void}
+
+# ============================================================================
+# disturb
+# ============================================================================
+# Every cell starts with a checkerboard. Row 6 is then written 16 times with
+# 0xFFFF and 0x0000 in turn, so every bitline swings in every cycle, and the
+# storage nodes of the other 240 cells are compared with their start data.
+set victim 6
+set operations {}
+foreach repeat [range 8] { lappend operations {write 6 0xFFFF} {write 6 0x0000} }
+set end [expr {[llength $operations] + 0.25}]
+
+set body "\n* checkerboard start data\n"
+foreach row [range $rows] {
+    set line ".ic"
+    foreach column [range $bits] {
+        set cell xdut.xarray.xr${row}c$column
+        set one [expr {($row + $column) % 2}]
+        append line " v($cell.q)=[expr {$one ? "{vdd}" : 0}] v($cell.qb)=[expr {$one ? 0 : "{vdd}"}]"
+    }
+    append body "$line\n"
+}
+append body "\n.tran 1n {$end*per} 0 20n\n.save v(clk) v(vdda)"
+set cells {}
+foreach row [range $rows] {
+    if {$row == $victim} continue
+    foreach column [range $bits] {
+        append body " v(xdut.xarray.xr${row}c$column.q) v(xdut.xarray.xr${row}c$column.qb)"
+        lappend cells [list r${row}c$column [expr {($row + $column) % 2}]]
+    }
+}
+append body "\n\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+set vectors {}
+foreach cell $cells {
+    set name [lindex $cell 0]
+    append body "let $name = v(xdut.xarray.x$name.q) - v(xdut.xarray.x$name.qb)\n"
+    lappend vectors $name
+}
+append body "wrdata disturb.dat clk vdda [join $vectors]\n.endc\n"
+write_file disturb.sp [deck "kea_lowrail disturb: unaddressed rows through 16 writes to one row" \
+    $operations $body]
+
+set text "# Generated by scripts/gen_benches.tcl, do not edit.\ndata disturb.dat\nend $end\n"
+foreach cell $cells { append text "cell [lindex $cell 0] [lindex $cell 1]\n" }
+write_file disturb.expect $text
+
+# ============================================================================
+# standby
+# ============================================================================
+# A write and a read at 0.6 V set every register and latch. The clock then
+# stops low, VDDA and VREF fall to their retention levels, and both supplies
+# are averaged over the last 5 us of 20 us.
+set operations [list {write 3 0x5A5A} {read 3 0x5A5A} idle]
+set supply    "vdda vdda 0 pwl(0 0.6 3u 0.6 4u {vdd})"
+set reference "vref vref_s 0 pwl(0 0.45 3u 0.45 4u {vdd-0.15})"
+set body "\n.tran 1n 24u 0 20n\n.save v(vdda) v(vddh) i(vdda) i(vddh) v(q0) v(q1)\n"
+append body "\n.control\nrun\n"
+append body "meas tran i_vdda avg i(vdda) from=19u to=24u\n"
+append body "meas tran i_vddh avg i(vddh) from=19u to=24u\n"
+append body "let i_vdda_na = -i_vdda * 1e9\nlet i_vddh_na = -i_vddh * 1e9\n"
+append body "let i_standby_na = i_vdda_na + i_vddh_na\n"
+append body "echo \"i_vdda_na = \$&i_vdda_na\"\necho \"i_vddh_na = \$&i_vddh_na\"\n"
+append body "echo \"i_standby_na = \$&i_standby_na\"\n.endc\n"
+write_file standby.sp [deck "kea_lowrail standby: both supplies idle at the retention level" \
+    $operations $body $supply $reference]
+
+# ============================================================================
+# read_energy
+# ============================================================================
+# Reads 3 and 4 toggle every output, one falling and one rising. Each read is
+# charged from its rising edge to the next, and an idle period of the same
+# length, with the clock stopped, is taken off.
+set operations [list {write 0 0xFFFF} {write 15 0x0000} {read 0 0xFFFF} {read 15 0x0000} \
+                    {read 0 0xFFFF} idle idle]
+set body "let vdd = v(vdda)\[0\]\nlet vddh = v(vddh)\[0\]\n"
+append body "let per = 1e-6\nif vdd lt 0.55\n  let per = 2e-6\nend\n"
+set windows {fall 3 rise 4 idle 5}
+foreach {name cycle} $windows {
+    append body "let from = ($cycle + 0.5) * per - 1n\nlet to = from + per\n"
+    append body "meas tran qa_$name integ i(vdda) from=\$&from to=\$&to\n"
+    append body "meas tran qh_$name integ i(vddh) from=\$&from to=\$&to\n"
+    append body "let e_$name = -(vdd * qa_$name + vddh * qh_$name)\n"
+}
+append body "let e_fall_pj = (e_fall - e_idle) * 1e12\nlet e_rise_pj = (e_rise - e_idle) * 1e12\n"
+append body "let e_read_pj = e_fall_pj\nif e_rise_pj gt e_fall_pj\n  let e_read_pj = e_rise_pj\nend\n"
+append body "echo \"e_fall_pj = \$&e_fall_pj\"\necho \"e_rise_pj = \$&e_rise_pj\"\n"
+append body "echo \"e_read_pj = \$&e_read_pj\"\n"
+wave_bench read_energy "kea_lowrail read_energy: one 16-bit read from both supplies" \
+    $operations void "i(vdda) i(vddh)" $body

@@ -39,3 +39,77 @@ set f [open $here/garbled/snm_force_qb.dat w]; puts $f [join $lines \n]; close $
 # missing: only the forward sweep
 file mkdir $here/missing
 sweep $here/missing/snm_force_q.dat 0.4 40.0 0.20 v(x1.qb)
+
+# ---------------------------------------------------------------------------
+# Whole-macro runs for kea::check_run: five 1 us cycles, two writes, then
+# reads of 0xFFFF, 0x0000 and 0xFFFF at edges 2, 3 and 4. SAE rises 50 ns after
+# each read's CLK edge with VREF at 0.45 V. In the read at edge $slow, output
+# b steps 100 + 10 b ns after the edge; in the other reads 80 + 5 b ns. Every
+# bit's margin is 100 + 5 b mV, except bit 7 of the read at edge $slow, 40 mV.
+# Rows stand every 50 ns and 1 ps either side of each step. $wrong names a
+# bit {edge bit} that keeps its old value.
+proc macro_value {t slow wrong} {
+    set reads {2 0xFFFF 3 0x0000 4 0xFFFF}
+    set cycle [expr {int(floor($t / 1e-6))}]
+    set phase [expr {$t - $cycle * 1e-6}]
+    set clock [expr {$phase < 0.5e-6 ? 0.0 : ($phase < 0.501e-6 ? 1.2 * ($phase - 0.5e-6) / 1e-9 : 1.2)}]
+    set sae 0.0
+    for {set b 0} {$b < 16} {incr b} { set q($b) 0.0; set rbl($b) 0.6 }
+    foreach {edge word} $reads {
+        set rise [expr {($edge + 0.5) * 1e-6}]
+        set fall [expr {($edge + 1) * 1e-6}]
+        for {set b 0} {$b < 16} {incr b} {
+            set level [expr {($word >> $b) & 1}]
+            if {$wrong eq "$edge $b"} { set level [expr {1 - $level}] }
+            if {$t >= $rise + [macro_delay $edge $b $slow]} { set q($b) [expr {1.2 * $level}] }
+            if {$t >= $rise + 20e-9 && $t < $fall} {
+                set margin [expr {$edge == $slow && $b == 7 ? 0.040 : 0.100 + 0.005 * $b}]
+                set rbl($b) [expr {(($word >> $b) & 1) ? 0.45 - $margin : 0.45 + $margin}]
+            }
+        }
+        if {$t >= $rise + 50e-9 && $t < $fall} { set sae 0.6 }
+    }
+    set row [list $t $clock 0.6 1.2 0.45]
+    for {set b 0} {$b < 16} {incr b} { lappend row $q($b) }
+    lappend row $sae
+    for {set b 0} {$b < 16} {incr b} { lappend row $rbl($b) }
+    return $row
+}
+
+proc macro_delay {edge bit slow} {
+    expr {$edge == $slow ? 100e-9 + 10e-9 * $bit : 80e-9 + 5e-9 * $bit}
+}
+
+proc macro_case {dir slow {wrong ""}} {
+    file mkdir $dir
+    set f [open [file join $dir run.expect] w]
+    puts $f "data run.dat\nend 5.25\nmargin\naccess\nvoid"
+    foreach {edge word} {2 0xFFFF 3 0x0000 4 0xFFFF} { puts $f "read $edge $word" }
+    close $f
+
+    set times {}
+    for {set i 0} {$i <= 105} {incr i} { lappend times [expr {$i * 50e-9}] }
+    foreach edge {0 1 2 3 4} {
+        set rise [expr {($edge + 0.5) * 1e-6}]
+        lappend times [expr {$rise + 1e-9}] [expr {$rise + 20e-9 + 1e-12}] [expr {$rise + 50e-9 + 1e-12}] \
+            [expr {($edge + 1) * 1e-6 - 1e-12}] [expr {($edge + 1) * 1e-6 + 1e-9}]
+        for {set b 0} {$b < 16} {incr b} {
+            set step [expr {$rise + [macro_delay $edge $b $slow]}]
+            lappend times [expr {$step - 1e-12}] [expr {$step + 1e-12}]
+        }
+    }
+    set names {time clk vdda vddh vref}
+    for {set b 0} {$b < 16} {incr b} { lappend names q$b }
+    lappend names sae
+    for {set b 0} {$b < 16} {incr b} { lappend names rbl$b }
+    set f [open [file join $dir run.dat] w]
+    puts $f " [join $names {  }]"
+    foreach t [lsort -real -unique $times] {
+        puts $f [join [lmap v [macro_value $t $slow $wrong] {format %.9e $v}] " "]
+    }
+    close $f
+}
+
+macro_case $here/macro_ok 3
+macro_case $here/macro_swapped 4
+macro_case $here/macro_wrong 3 {3 5}
