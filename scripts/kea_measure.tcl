@@ -7,7 +7,7 @@ package require Tcl 8.6
 package provide kea_measure 1.0
 
 namespace eval kea {
-    namespace export read_sweep seevinck worst ratio_db log_values read_table column value_at crossings first_after
+    namespace export read_sweep seevinck worst ratio_db log_values read_table column value_at crossings first_after overlap read_expect check_run
     variable min_points 20
 }
 
@@ -269,8 +269,8 @@ proc kea::first_after {list t} {
 # ============================================================================
 
 # An expectation file of scripts/gen_benches.tcl: 'data FILE', 'end PERIODS',
-# the flags 'margin', 'access' and 'void', and lines 'read EDGE WORD' and
-# 'cell NAME BIT'.
+# the flags 'margin', 'access', 'void' and 'window', and lines 'read EDGE
+# WORD', 'write EDGE ROW' and 'cell NAME BIT'.
 proc kea::read_expect {path} {
     if {![file readable $path]} {
         error "expectation file $path is missing"
@@ -278,7 +278,7 @@ proc kea::read_expect {path} {
     set f [open $path r]
     set text [read $f]
     close $f
-    set expect [dict create data "" end "" flags {} reads {} cells {}]
+    set expect [dict create data "" end "" flags {} reads {} writes {} cells {}]
     set lineno 0
     foreach line [split $text \n] {
         incr lineno
@@ -288,7 +288,8 @@ proc kea::read_expect {path} {
         switch -- [lindex $words 0] {
             data { dict set expect data [lindex $words 1] }
             end  { dict set expect end [lindex $words 1] }
-            margin - access - void { dict lappend expect flags [lindex $words 0] }
+            margin - access - void - window { dict lappend expect flags [lindex $words 0] }
+            write { dict lappend expect writes [lrange $words 1 2] }
             read { dict lappend expect reads [list [lindex $words 1] [expr {[lindex $words 2]}]] }
             cell { dict lappend expect cells [lrange $words 1 2] }
             default { error "expectation file $path line $lineno is not understood: '$line'" }
@@ -305,7 +306,9 @@ proc kea::read_expect {path} {
 # margin is RBL - VREF for a stored 0 and VREF - RBL for a stored 1 when SAE
 # rises through VDDA/2; its access time runs from the CLK rise to the output
 # crossing VDDH/2, for every output that must change since the read before.
-# A cell is judged by its last Q - QB. Returns a dict of figures.
+# A write's window is the time its row's header is off (gate above VDDA/2)
+# while its WWL is above VDDA/2. A cell is judged by its last Q - QB.
+# Returns a dict of figures.
 proc kea::check_run {table expect} {
     set times [kea::column $table time]
     set clock [kea::column $table clk]
@@ -387,6 +390,21 @@ proc kea::check_run {table expect} {
         dict set figures t_access_ns [expr {$access * 1e9}]
     }
 
+    if {"window" in $flags} {
+        set window ""
+        foreach write [dict get $expect writes] {
+            lassign $write edge row
+            set start [lindex $rises $edge]
+            set open [kea::overlap $times [kea::column $table hdr$row] [kea::column $table wwl$row] \
+                          [expr {$vdda / 2}] $start]
+            if {$window eq "" || $open < $window} { set window $open }
+        }
+        if {$window eq ""} {
+            error "no write to time"
+        }
+        dict set figures write_window_ns [expr {$window * 1e9}]
+    }
+
     set flips 0
     set hold ""
     foreach cell [dict get $expect cells] {
@@ -404,4 +422,21 @@ proc kea::check_run {table expect} {
         error "$errors wrong bits void the figures"
     }
     return $figures
+}
+
+# How long two columns stay above a level together, from their first rises
+# after t; zero when either never rises.
+proc kea::overlap {times first second level t} {
+    set bounds {}
+    foreach values [list $first $second] {
+        set up [kea::first_after [kea::crossings $times $values $level rise] $t]
+        if {$up eq ""} { return 0.0 }
+        set down [kea::first_after [kea::crossings $times $values $level fall] $up]
+        if {$down eq ""} { set down [lindex $times end] }
+        lappend bounds [list $up $down]
+    }
+    lassign $bounds one two
+    set begin [expr {max([lindex $one 0], [lindex $two 0])}]
+    set end [expr {min([lindex $one 1], [lindex $two 1])}]
+    return [expr {max(0.0, $end - $begin)}]
 }

@@ -79,7 +79,7 @@ test reads-8 {a garbled or missing table fails} -setup {
 } -cleanup {removeFile garbled.dat} -result {1 1 1 1}
 
 test reads-9 {an expectation line that is not understood fails} -setup {
-    set bad [makeFile "data run.dat\nend 5.25\nread 2 0xFFFF\nwrite 3 0x0000\n" bad.expect]
+    set bad [makeFile "data run.dat\nend 5.25\nread 2 0xFFFF\nsample 3 0x0000\n" bad.expect]
 } -body {
     kea::read_expect $bad
 } -cleanup {removeFile bad.expect} -returnCodes error -match glob -result {*not understood*}
@@ -120,5 +120,46 @@ test cells-2 {cells that all hold give no flip and the weakest margin} -body {
     set figures [kea::check_run [cell_table {0.31 -0.59}] $expect]
     list [dict get $figures flips] [near [dict get $figures cell_margin_mv] 310.0 1e-6]
 } -result {0 1}
+
+# ============================================================================
+# Write windows
+# ============================================================================
+
+# Two writes at the CLK edges of 0.5 and 1.5 us. Row 0's header gate is high
+# from $hdr0 to $hdr1 after the first edge and its WWL from $wwl0 to $wwl1;
+# row 1 has the same lines 100 ns shorter after the second edge.
+proc window_table {hdr0 hdr1 wwl0 wwl1} {
+    set clock {0 0 0.5e-6 0 0.501e-6 1.2 1e-6 1.2 1.001e-6 0 1.5e-6 0 1.501e-6 1.2 2e-6 1.2 2.001e-6 0 2.25e-6 0}
+    set lines [dict create clk $clock]
+    foreach row {0 1} start {0.5e-6 1.5e-6} shorten {0 100e-9} {
+        foreach name {hdr wwl} rise [list $hdr0 $wwl0] fall [list $hdr1 $wwl1] {
+            set up [expr {$start + $rise}]
+            set down [expr {$start + $fall - $shorten}]
+            dict set lines $name$row [list 0 0.0 $up 0.0 [expr {$up + 1e-9}] 0.6 $down 0.6 [expr {$down + 1e-9}] 0.0 2.25e-6 0.0]
+        }
+    }
+    set grid {}
+    dict for {name points} $lines { lappend grid {*}[dict keys $points] }
+    set grid [lsort -real -unique $grid]
+    set table [dict create time $grid vdda [lrepeat [llength $grid] 0.6] vddh [lrepeat [llength $grid] 1.2]]
+    dict for {name points} $lines {
+        dict set table $name [lmap t $grid {kea::value_at [dict keys $points] [dict values $points] $t}]
+    }
+    return $table
+}
+
+test window-1 {the overlap of header off and WWL high, whichever comes first, smallest write picked} -body {
+    set expect [dict create data x end 2.25 flags window reads {} writes {{0 0} {1 1}} cells {}]
+    set one [dict get [kea::check_run [window_table 10e-9 400e-9 30e-9 420e-9] $expect] write_window_ns]
+    set two [dict get [kea::check_run [window_table 30e-9 420e-9 10e-9 400e-9] $expect] write_window_ns]
+    list [near $one 270.0 0.01] [near $two 270.0 0.01]
+} -result {1 1}
+
+test window-2 {a WWL that never rises leaves no window} -body {
+    set expect [dict create data x end 2.25 flags window reads {} writes {{0 0}} cells {}]
+    set table [window_table 10e-9 400e-9 30e-9 420e-9]
+    dict set table wwl0 [lrepeat [llength [dict get $table time]] 0.0]
+    dict get [kea::check_run $table $expect] write_window_ns
+} -result 0.0
 
 cleanupTests
