@@ -20,3 +20,6 @@ Control-section comparison
 
 Decode replica of odd length
    The first decode replica inverted nine times, so WLEN (CLK and the replica output) was never asserted and neither reads nor writes took place. Every read returned the latches' power-up value. One margin stage was removed, so the chain inverts eight times and WLEN is CLK with a delayed rise.
+
+Write-margin trials from a metastable start
+   Every write-margin trial began from an operating point in which all 16 cells of the row sat half-way between their states (Q and QB near 0.26 V at ff, 70 C), so VVDD sagged to about 0.56 V under 16 crowbar currents. With seed 20 at ff and reltol 1e-3 every trial of one polarity stopped with 'timestep too small' at vvdd 6.24 ns in, and the deck still printed a margin from the stopped trials. Each cell now starts from its stored data through ``.ic``, and a trial that does not reach 200 ns leaves the deck without a margin, so the post script fails. All 30 ff samples then ran at reltol 1e-3 and 1e-4 (worse polarity, mean minus 3 sigma 210.2 and 214.2 mV), and all 30 tt samples (118.2 and 119.4 mV). These figures come from the schematic cell, run outside the sign-off tool with the kit's mismatch libraries and seeds 1 to 30.

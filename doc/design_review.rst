@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. The table below keeps each finding with its fix and the run that covers it. A run marked open has not been made yet.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. The first netlists were then read and simulated at five corners, and a second reading of the plan worked further cases through it. The table below keeps each finding with its fix and the run that covers it. A run marked open has not been made yet, and the part that will bring it is named.
 
 .. list-table::
    :header-rows: 1
@@ -20,17 +20,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A fixed delay chain fired the sense amplifier before a 3-sigma weak cell on a lifted FOOT had developed its swing at sf, 0 C
      - serious
      - Sense enable comes from a replica column on the accessed row's FOOT and RWL (``kea_replica``), four stacks a row with a scaled load
-     - open, access bench and sense-margin row
+     - access bench at ss and sf, alternate reads of 0xFFFF and 0x0000; the model's sense-margin row is open
    * - R3
      - Row enables taken straight from CLK reached the previous row while the decoder changed
      - serious
      - Row lines are the decoded row gated by WLEN from a decode replica (``kea_timing``)
-     - open, pattern bench (consecutive rows of opposite data) and disturb bench
+     - pattern bench at every corner (consecutive rows of opposite data) and disturb bench
    * - R4
      - Level shifter too slow or stuck at sf, 0 C, VDDH 1.32 V with a weak input pair, or too leaky once widened
      - serious
      - Long-L cross-coupled pMOS, 0.75 um input nMOS
-     - lshift bench, 30 samples at sf (5.6 ns mean plus 3 sigma) and ff (2.85 nA worst)
+     - lshift bench, 30 samples at sf and the leakage row at ff
    * - R5
      - Controller sequences around the pauses, FAIL_ADDR, DONE and reset
      - serious
@@ -39,8 +39,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R6
      - CPU time of the 64-cycle pattern
      - serious
-     - Short periphery, KLU solver, 20 ns maximum step
-     - a four-cycle deck took 153 s of CPU at tt (38 s a cycle), so the pattern needs about 40 min; open
+     - Short periphery, KLU solver, 20 ns maximum step, long runs first in the limits file
+     - CPU of each pattern run recorded in the design notes
    * - R7
      - A weakened read path moved model and transistors alike
      - serious
@@ -49,8 +49,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R8
      - Access measured on one read gave at most one output edge
      - moderate
-     - Alternating reads of 0xFFFF and 0x0000
-     - open, access bench not written
+     - Alternating reads of 0xFFFF and 0x0000, latest of all output crossings, any wrong bit voids the figure
+     - access bench, ``scripts/read_check.tcl`` and its cases
    * - R9
      - Femtoampere stack leakage below gmin and abstol
      - moderate
@@ -71,3 +71,73 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - moderate
      - Ratio held in dB at 33.98 dB
      - read_ratio bench and a tcltest case of the dB conversion
+   * - R13
+     - Whole-macro pattern stopped with 'timestep too small' a few nanoseconds after a falling clock edge, at every corner under reltol 1e-3 and at sf under 1e-4
+     - serious
+     - Clock distribution and registers mended at the cause (see the design notes)
+     - pattern at every corner; ``read_check.tcl`` fails a run whose table ends before its stop time and prints the end time
+   * - R14
+     - StrongARM input pair kicked RBL and VREF by 0.11 to 0.17 V when SAE rose, on a 0.15 V margin
+     - serious
+     - VREF decoupled by a MIM capacitor in the macro (``kea_vrefcap``), input pair resized for kickback
+     - sense bench, kickback row at every corner at 0.6 and 0.8 V
+   * - R15
+     - The pattern's analog figure was the output's distance from VDDH/2, which shows nothing about a near miss
+     - moderate
+     - The pattern prints the smallest RBL - VREF (reads of 0) and VREF - RBL (reads of 1) when SAE crosses VDDA/2
+     - pattern, ``sense_margin_mv``, and the cases of ``tests/macro.test``
+   * - R16
+     - Standby taken from an operating point with metastable latches read 0.79 uA on VDDH
+     - serious
+     - Standby is averaged from a transient after a write and a read, with the clock stopped and VDDA lowered to its retention level
+     - standby bench, VDDA and VDDH parts printed
+   * - R17
+     - A pending reason forecast a run instead of stating what the last run showed
+     - moderate
+     - Each pending reason states the last run's figure or error
+     - review of ``signoff/pending``
+   * - R18
+     - Single-cell benches stayed on the schematic cell after the array was drawn
+     - serious
+     - The bit cell gets its own layout key, and bench loads come from the extracted array
+     - open, array layout not drawn
+   * - R19
+     - The retention pause never ran on transistors
+     - serious
+     - The test-mode bench ramps VDDA to 0.4 V and back in the first pause
+     - open, test-mode bench not built
+   * - R20
+     - One model bench holding a whole-macro reference and 30 samples would take hours
+     - serious
+     - ``model`` unsampled, ``model_margin`` on blocks only
+     - open, model not built
+   * - R21
+     - standby.i_standby_na left VDDH unjudged
+     - serious
+     - The figure is VDDA plus VDDH with no controller, both parts printed beside it
+     - standby bench
+   * - S1
+     - One replica stack a row is as variable as a cell, so a fast replica and a 3-sigma weak cell can drop the sense ratio below 1 at ss, 0 C
+     - serious
+     - The replica has four stacks a row in parallel, which halves its spread; the ratio must be shown with replica and cell mismatch sampled together
+     - open, sense-margin row on a block bench of one read column beside the replica column
+   * - S2
+     - No block timed the end of a write, so a short header window or a WWL falling with the bitlines could lose a slow cell's new data
+     - serious
+     - The header window is WLEN and WE, the WWL window its four-stage delay, so the header is back on before WWL falls; the bitlines keep their data until the next rising edge
+     - project row write_window, at least 50 ns in every pattern write at every corner
+   * - S3
+     - A checkerboard passes with a decoder that folds A[3:2] onto A[1:0] or with crossed columns
+     - serious
+     - A whole-macro bench writes a different word to every address, every bit column different, and reads all back
+     - project row unique at tt
+   * - S4
+     - A write that changes one bit leaves one access device to discharge the floated supply and 15 unchanged cells
+     - moderate
+     - write_margin changes only the measured cell and rewrites the other 15 with their data, in both polarities; the unique bench ends with two one-bit rewrites
+     - write_margin at five corners, unique at tt
+   * - S5
+     - A host launching A, D and WE at the rising CLK edge breaks the registers' hold time at ss, 0 C
+     - serious
+     - Users launch A, D and WE on the falling CLK edge, as the controller does
+     - every whole-macro bench launches on the falling edge at every corner
