@@ -1,36 +1,50 @@
 * ----------------------------------------------------------------------------
 * kea_timing.spice   row enables and sense enable
 * ----------------------------------------------------------------------------
-.subckt kea_timing clk we web rblr w1 w2 r1 r2 pre sae vdda vss
+.subckt kea_timing ck ckb we web rblr w1 w2 r1 r2 pre sae vdda vss
 
 * decode replica
-* Two clock inverters, a register output, a predecode NAND and a row NAND,
-* each in the real cells' sizes, then one more stage as margin. The chain
-* must invert an even number of times, so WLEN is CLK with a late rise.
-xpd1 d1 clk  vdda vdda sg13_lv_pmos w=0.3u  l=0.13u    $ register clock inverter
-xnd1 d1 clk  vss  vss  sg13_lv_nmos w=0.15u l=0.13u
-xpd2 d2 d1   vdda vdda sg13_lv_pmos w=0.3u  l=0.13u
-xnd2 d2 d1   vss  vss  sg13_lv_nmos w=0.15u l=0.13u
-xpd3 d3 d2   vdda vdda sg13_lv_pmos w=0.6u  l=0.13u    $ register output stage
-xnd3 d3 d2   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xpd4 d4 d3   vdda vdda sg13_lv_pmos w=0.3u  l=0.13u    $ predecode NAND, series side active
-xnd4 d4 d3   nd4  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xnd4s nd4 vdda vss vss sg13_lv_nmos w=0.3u  l=0.13u
-xpd5 d5 d4   vdda vdda sg13_lv_pmos w=0.6u  l=0.13u
-xnd5 d5 d4   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xpd6 d6 d5   vdda vdda sg13_lv_pmos w=0.15u l=0.13u    $ row NAND
-xnd6 d6 d5   nd6  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xnd6s nd6 vdda vss vss sg13_lv_nmos w=0.3u  l=0.13u
-xpd7 d7 d6   vdda vdda sg13_lv_pmos w=0.3u  l=0.13u
-xnd7 d7 d6   vss  vss  sg13_lv_nmos w=0.15u l=0.13u
-xpd8 d8 d7   vdda vdda sg13_lv_pmos w=0.15u l=0.13u    $ margin, slow stage
-xnd8 d8 d7   vss  vss  sg13_lv_nmos w=0.15u l=0.13u
+* A register's slave gate passing a one and its output stage, a predecode
+* NAND and a row NAND, each in the real cells' sizes, then two more stages as
+* margin. The chain inverts an even number of times, so WLEN is CK with a
+* late rise. Each node carries the gate load of its real counterpart.
+xnd1  vdda ck   d2   vss  sg13_lv_nmos w=0.15u l=0.13u   $ register slave gate
+xpd1  vdda ckb  d2   vdda sg13_lv_pmos w=0.15u l=0.13u
+xnd2  d2   ckb  vss  vss  sg13_lv_nmos w=0.15u l=0.13u   $ clears D2 while CK is low, no floating node
+xpd3  d3   d2   vdda vdda sg13_lv_pmos w=0.6u  l=0.13u   $ register output stage
+xnd3  d3   d2   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xpd4  d4   d3   vdda vdda sg13_lv_pmos w=0.3u  l=0.13u   $ predecode NAND, series side active
+xnd4  d4   d3   nd4  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xnd4s nd4  vdda vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xpd5  d5   d4   vdda vdda sg13_lv_pmos w=0.6u  l=0.13u
+xnd5  d5   d4   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xpd6  d6   d5   vdda vdda sg13_lv_pmos w=0.15u l=0.13u   $ row NAND
+xnd6  d6   d5   nd6  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xnd6s nd6  vdda vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xpd7  d7   d6   vdda vdda sg13_lv_pmos w=0.3u  l=0.13u
+xnd7  d7   d6   vss  vss  sg13_lv_nmos w=0.15u l=0.13u
+xpd8  d8   d7   vdda vdda sg13_lv_pmos w=0.15u l=0.13u   $ margin, three slow stages
+xnd8  d8   d7   vss  vss  sg13_lv_nmos w=0.15u l=0.13u
+xpg9  d9   d8   vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xng9  d9   d8   vss  vss  sg13_lv_nmos w=0.15u l=0.13u
+xpg10 d10  d9   vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xng10 d10  d9   vss  vss  sg13_lv_nmos w=0.15u l=0.13u
 
-* WLEN, falls at once with CLK
-xpe1 wlenn clk vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-xpe2 wlenn d8  vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-xne1 wlenn clk ne   vss  sg13_lv_nmos w=0.3u  l=0.13u
-xne2 ne    d8  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
+* replica fan-out loads
+xpc2l vdda d2   vdda vdda sg13_lv_pmos w=0.6u  l=0.13u   $ two predecode NANDs on the slave node
+xnc2l vss  d2   vss  vss  sg13_lv_nmos w=0.6u  l=0.13u
+xpc3l vdda d3   vdda vdda sg13_lv_pmos w=0.45u l=0.13u   $ second predecode NAND and keeper
+xnc3l vss  d3   vss  vss  sg13_lv_nmos w=0.45u l=0.13u
+xpc5l vdda d5   vdda vdda sg13_lv_pmos w=0.45u l=0.13u   $ three more row NANDs
+xnc5l vss  d5   vss  vss  sg13_lv_nmos w=0.9u  l=0.13u
+xpc7l vdda d7   vdda vdda sg13_lv_pmos w=0.45u l=0.13u   $ four row-driver NANDs
+xnc7l vss  d7   vss  vss  sg13_lv_nmos w=1.05u l=0.13u
+
+* WLEN, falls at once with CK
+xpe1 wlenn ck  vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xpe2 wlenn d10 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xne1 wlenn ck  ne   vss  sg13_lv_nmos w=0.3u  l=0.13u
+xne2 ne    d10 vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
 xpe3 wlen wlenn vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 xne3 wlen wlenn vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 

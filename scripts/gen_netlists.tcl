@@ -74,21 +74,21 @@ set text [banner kea_core.spice "macro top level, blocks wired"]
 append text ".subckt kea_core [join $pins]\n"
 
 append text "\n* clock\n"
-append text "xbclk clk clki vdda vss kea_inbuf\n"
+append text "xbclk clk ck ckb vdda vss kea_clkbuf\n"
 
 append text "\n* address, data and write-enable inputs\n"
 set inputs [concat [names a 4] [names d $columns] we]
 foreach input $inputs {
     append text "xm$input $input c$input tm ${input}m vddh vss kea_tmux\n"
     append text "xb$input ${input}m ${input}b vdda vss kea_inbuf\n"
-    append text "xr$input ${input}b clki ${input}q ${input}n vdda vss kea_dff\n"
+    append text "xr$input ${input}b ck ckb ${input}q ${input}n vdda vss kea_dff\n"
 }
 
 append text "\n* decoder and timing\n"
 set address {}
 foreach bit [range 4] { lappend address a${bit}q a${bit}n }
 append text "xdec [join $address] [join [names row $rows]] vdda vss kea_rowdec\n"
-append text "xtim clki weq wen rblr w1 w2 r1 r2 pre sae vdda vss kea_timing\n"
+append text "xtim ck ckb weq wen rblr w1 w2 r1 r2 pre sae vdda vss kea_timing\n"
 
 append text "\n* row drivers\n"
 foreach row [range $rows] {
