@@ -23,3 +23,9 @@ Decode replica of odd length
 
 Write-margin trials from a metastable start
    Every write-margin trial began from an operating point in which all 16 cells of the row sat half-way between their states (Q and QB near 0.26 V at ff, 70 C), so VVDD sagged to about 0.56 V under 16 crowbar currents. With seed 20 at ff and reltol 1e-3 every trial of one polarity stopped with 'timestep too small' at vvdd 6.24 ns in, and the deck still printed a margin from the stopped trials. Each cell now starts from its stored data through ``.ic``, and a trial that does not reach 200 ns leaves the deck without a margin, so the post script fails. All 30 ff samples then ran at reltol 1e-3 and 1e-4 (worse polarity, mean minus 3 sigma 210.2 and 214.2 mV), and all 30 tt samples (118.2 and 119.4 mV). These figures come from the schematic cell, run outside the sign-off tool with the kit's mismatch libraries and seeds 1 to 30.
+
+Clock stall under 21 registers
+   The whole-macro deck stopped with 'timestep too small' 5.12 ns after a falling clock edge at sf, 0 C, naming node vref. With every node saved, the clock input buffer (a 0.3 um nMOS) was seen to take about 4 ns to pull its output from 0.6 to 0.2 V and then stall near 0.14 V under the clock inverters of 21 registers and the timing block. Each register made its own two phases from that slow edge, so both of its latches were partly open at once, and internal nodes were pushed to 0.646 V just before the solver failed. The new ``kea_clkbuf`` makes CK and CKB once for every register, with edges of 0.2 to 1.0 ns and 0.5 to 1.1 ns between the phases at sf and ss. The registers lost their local clock inverters, their keepers are now switched off while the input passes, and their unused complement output became the slave's storage node, which takes each register from 22 to 16 devices. A 6-cycle cut of the pattern deck then ran to its end at tt, ss, sf and fs at 0.6 V and at ff at 0.8 V with ``method=gear reltol=1e-4``, at 26 to 29 s of CPU a cycle (plain ngspice runs of the schematic). With reltol 1e-3 it still stopped at tt, ss and sf, about 2.3 ns after a rising edge, so sign-off runs at 1e-4.
+
+Decode replica shorter than the decoder
+   At sf the first decode replica raised WLEN 6.7 ns after the clock, while the last row select settled 7.4 to 7.7 ns after it, so a row line could pulse on the previous address. The replica now copies the register's slave gate and output stage with their real gate loads and has two more margin stages. WLEN then rises after the last row select has settled at every corner (sf 6.0 against 7.0 ns, ss 16.3 against 20.8 ns, fs 4.6 against 5.4 ns, tt 4.8 against 5.8 ns, ff at 0.8 V 1.3 against 1.5 ns), from the same plain ngspice runs.

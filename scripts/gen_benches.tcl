@@ -134,7 +134,7 @@ proc wave_body {end file {saves ""} {measures ""} {rowlines 0}} {
     if {$rowlines} {
         foreach row [range $rows] { append saves " v(xdut.xrow$row.hdr) v(xdut.wwl$row)" }
     }
-    set text "\n.tran 1n {$end*per} 0 20n\n.save [string trim $saves]\n"
+    set text "\n.tran 1n {$end*per} 0 100n\n.save [string trim $saves]\n"
     append text "\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n"
     append text "let sae = v(xdut.sae)\n"
     foreach bit [range $bits] { append text "let rbl$bit = v(xdut.rbl$bit)\n" }
@@ -260,7 +260,7 @@ foreach row [range $rows] {
     }
     append body "$line\n"
 }
-append body "\n.tran 1n {$end*per} 0 20n\n.save v(clk) v(vdda)"
+append body "\n.tran 1n {$end*per} 0 100n\n.save v(clk) v(vdda)"
 set cells {}
 foreach row [range $rows] {
     if {$row == $victim} continue
@@ -293,7 +293,7 @@ write_file disturb.expect $text
 set operations [list {write 3 0x5A5A} {read 3 0x5A5A} idle]
 set supply    "vdda vdda 0 pwl(0 0.6 3u 0.6 4u {vdd})"
 set reference "vref vref_s 0 pwl(0 0.45 3u 0.45 4u {vdd-0.15})"
-set body "\n.tran 1n 24u 0 20n\n.save v(vdda) v(vddh) i(vdda) i(vddh) v(q0) v(q1)\n"
+set body "\n.tran 1n 24u 0 100n\n.save v(vdda) v(vddh) i(vdda) i(vddh) v(q0) v(q1)\n"
 append body "\n.control\nrun\n"
 append body "meas tran i_vdda avg i(vdda) from=19u to=24u\n"
 append body "meas tran i_vddh avg i(vddh) from=19u to=24u\n"
