@@ -27,8 +27,8 @@ xdecap vref 0 kea_vrefcap
 *   D      1      -0.05 V
 vpre   prein  0 pwl(0n 0  10n 0  11n {vdd}  78n {vdd}  79n 0  110n 0  111n {vdd}  178n {vdd}  179n 0  210n 0  211n {vdd}  278n {vdd}  279n 0  310n 0  311n {vdd}  378n {vdd}  379n 0)
 rpre   prein  pre  100
-vsetg  setgin 0 pwl(0n 0  14n 0  15n {vddh}  19n {vddh}  27n 0  114n 0  115n {vddh}  119n {vddh}  127n 0  214n 0  215n {vddh}  219n {vddh}  227n 0  314n 0  315n {vddh}  319n {vddh}  327n 0)
-vsetgb setgbin 0 pwl(0n {vddh}  14n {vddh}  15n 0  19n 0  27n {vddh}  114n {vddh}  115n 0  119n 0  127n {vddh}  214n {vddh}  215n 0  219n 0  227n {vddh}  314n {vddh}  315n 0  319n 0  327n {vddh})
+vsetg  setgin 0 pwl(0n 0  14n 0  15n {vddh}  24n {vddh}  28n 0  114n 0  115n {vddh}  124n {vddh}  128n 0  214n 0  215n {vddh}  224n {vddh}  228n 0  314n 0  315n {vddh}  324n {vddh}  328n 0)
+vsetgb setgbin 0 pwl(0n {vddh}  14n {vddh}  15n 0  24n 0  28n {vddh}  114n {vddh}  115n 0  124n 0  128n {vddh}  214n {vddh}  215n 0  224n 0  228n {vddh}  314n {vddh}  315n 0  324n 0  328n {vddh})
 rsetg  setgin setg 100
 rsetgb setgbin setgb 100
 vvset  vset   0 pwl(0n {vdd}  95n {vdd}  96n {vdd-0.3}  195n {vdd-0.3}  196n {vdd-0.1}  295n {vdd-0.1}  296n {vdd-0.2})
@@ -68,8 +68,8 @@ xc14 vdda vdda 0 rbl0 0 vdda vdda vdda 0 kea_bitcell
 xc15 vdda vdda 0 rbl0 0 vdda vdda vdda 0 kea_bitcell
 cw0    rbl0 0 6f
 xpre0  rbl0 pre vdda kea_precharge
-xset0  rbl0 setg vset 0 sg13_lv_nmos w=0.3u l=0.13u
-xset0p rbl0 setgb vset vddh sg13_lv_pmos w=0.15u l=0.13u
+xset0  rbl0 setg vset 0 sg13_lv_nmos w=1u l=0.13u
+xset0p rbl0 setgb vset vddh sg13_lv_pmos w=0.5u l=0.13u
 xsa0   rbl0 vref sae q0 qb0 vdda_sa 0 kea_sense
 xls0   q0 qb0 out0 vddh 0 kea_lshift
 cout0  out0 0 10f
@@ -99,106 +99,106 @@ cout0  out0 0 10f
 
 cbl1   rbl1 0 {cbl}
 xpre1  rbl1 pre vdda kea_precharge
-xset1  rbl1 setg vset 0 sg13_lv_nmos w=0.3u l=0.13u
-xset1p rbl1 setgb vset vddh sg13_lv_pmos w=0.15u l=0.13u
+xset1  rbl1 setg vset 0 sg13_lv_nmos w=1u l=0.13u
+xset1p rbl1 setgb vset vddh sg13_lv_pmos w=0.5u l=0.13u
 xsa1   rbl1 vref sae q1 qb1 vdda_sa 0 kea_sense
 xls1   q1 qb1 out1 vddh 0 kea_lshift
 cout1  out1 0 10f
 cbl2   rbl2 0 {cbl}
 xpre2  rbl2 pre vdda kea_precharge
-xset2  rbl2 setg vset 0 sg13_lv_nmos w=0.3u l=0.13u
-xset2p rbl2 setgb vset vddh sg13_lv_pmos w=0.15u l=0.13u
+xset2  rbl2 setg vset 0 sg13_lv_nmos w=1u l=0.13u
+xset2p rbl2 setgb vset vddh sg13_lv_pmos w=0.5u l=0.13u
 xsa2   rbl2 vref sae q2 qb2 vdda_sa 0 kea_sense
 xls2   q2 qb2 out2 vddh 0 kea_lshift
 cout2  out2 0 10f
 cbl3   rbl3 0 {cbl}
 xpre3  rbl3 pre vdda kea_precharge
-xset3  rbl3 setg vset 0 sg13_lv_nmos w=0.3u l=0.13u
-xset3p rbl3 setgb vset vddh sg13_lv_pmos w=0.15u l=0.13u
+xset3  rbl3 setg vset 0 sg13_lv_nmos w=1u l=0.13u
+xset3p rbl3 setgb vset vddh sg13_lv_pmos w=0.5u l=0.13u
 xsa3   rbl3 vref sae q3 qb3 vdda_sa 0 kea_sense
 xls3   q3 qb3 out3 vddh 0 kea_lshift
 cout3  out3 0 10f
 cbl4   rbl4 0 {cbl}
 xpre4  rbl4 pre vdda kea_precharge
-xset4  rbl4 setg vset 0 sg13_lv_nmos w=0.3u l=0.13u
-xset4p rbl4 setgb vset vddh sg13_lv_pmos w=0.15u l=0.13u
+xset4  rbl4 setg vset 0 sg13_lv_nmos w=1u l=0.13u
+xset4p rbl4 setgb vset vddh sg13_lv_pmos w=0.5u l=0.13u
 xsa4   rbl4 vref sae q4 qb4 vdda_sa 0 kea_sense
 xls4   q4 qb4 out4 vddh 0 kea_lshift
 cout4  out4 0 10f
 cbl5   rbl5 0 {cbl}
 xpre5  rbl5 pre vdda kea_precharge
-xset5  rbl5 setg vset 0 sg13_lv_nmos w=0.3u l=0.13u
-xset5p rbl5 setgb vset vddh sg13_lv_pmos w=0.15u l=0.13u
+xset5  rbl5 setg vset 0 sg13_lv_nmos w=1u l=0.13u
+xset5p rbl5 setgb vset vddh sg13_lv_pmos w=0.5u l=0.13u
 xsa5   rbl5 vref sae q5 qb5 vdda_sa 0 kea_sense
 xls5   q5 qb5 out5 vddh 0 kea_lshift
 cout5  out5 0 10f
 cbl6   rbl6 0 {cbl}
 xpre6  rbl6 pre vdda kea_precharge
-xset6  rbl6 setg vset 0 sg13_lv_nmos w=0.3u l=0.13u
-xset6p rbl6 setgb vset vddh sg13_lv_pmos w=0.15u l=0.13u
+xset6  rbl6 setg vset 0 sg13_lv_nmos w=1u l=0.13u
+xset6p rbl6 setgb vset vddh sg13_lv_pmos w=0.5u l=0.13u
 xsa6   rbl6 vref sae q6 qb6 vdda_sa 0 kea_sense
 xls6   q6 qb6 out6 vddh 0 kea_lshift
 cout6  out6 0 10f
 cbl7   rbl7 0 {cbl}
 xpre7  rbl7 pre vdda kea_precharge
-xset7  rbl7 setg vset 0 sg13_lv_nmos w=0.3u l=0.13u
-xset7p rbl7 setgb vset vddh sg13_lv_pmos w=0.15u l=0.13u
+xset7  rbl7 setg vset 0 sg13_lv_nmos w=1u l=0.13u
+xset7p rbl7 setgb vset vddh sg13_lv_pmos w=0.5u l=0.13u
 xsa7   rbl7 vref sae q7 qb7 vdda_sa 0 kea_sense
 xls7   q7 qb7 out7 vddh 0 kea_lshift
 cout7  out7 0 10f
 cbl8   rbl8 0 {cbl}
 xpre8  rbl8 pre vdda kea_precharge
-xset8  rbl8 setg vset 0 sg13_lv_nmos w=0.3u l=0.13u
-xset8p rbl8 setgb vset vddh sg13_lv_pmos w=0.15u l=0.13u
+xset8  rbl8 setg vset 0 sg13_lv_nmos w=1u l=0.13u
+xset8p rbl8 setgb vset vddh sg13_lv_pmos w=0.5u l=0.13u
 xsa8   rbl8 vref sae q8 qb8 vdda_sa 0 kea_sense
 xls8   q8 qb8 out8 vddh 0 kea_lshift
 cout8  out8 0 10f
 cbl9   rbl9 0 {cbl}
 xpre9  rbl9 pre vdda kea_precharge
-xset9  rbl9 setg vset 0 sg13_lv_nmos w=0.3u l=0.13u
-xset9p rbl9 setgb vset vddh sg13_lv_pmos w=0.15u l=0.13u
+xset9  rbl9 setg vset 0 sg13_lv_nmos w=1u l=0.13u
+xset9p rbl9 setgb vset vddh sg13_lv_pmos w=0.5u l=0.13u
 xsa9   rbl9 vref sae q9 qb9 vdda_sa 0 kea_sense
 xls9   q9 qb9 out9 vddh 0 kea_lshift
 cout9  out9 0 10f
 cbl10   rbl10 0 {cbl}
 xpre10  rbl10 pre vdda kea_precharge
-xset10  rbl10 setg vset 0 sg13_lv_nmos w=0.3u l=0.13u
-xset10p rbl10 setgb vset vddh sg13_lv_pmos w=0.15u l=0.13u
+xset10  rbl10 setg vset 0 sg13_lv_nmos w=1u l=0.13u
+xset10p rbl10 setgb vset vddh sg13_lv_pmos w=0.5u l=0.13u
 xsa10   rbl10 vref sae q10 qb10 vdda_sa 0 kea_sense
 xls10   q10 qb10 out10 vddh 0 kea_lshift
 cout10  out10 0 10f
 cbl11   rbl11 0 {cbl}
 xpre11  rbl11 pre vdda kea_precharge
-xset11  rbl11 setg vset 0 sg13_lv_nmos w=0.3u l=0.13u
-xset11p rbl11 setgb vset vddh sg13_lv_pmos w=0.15u l=0.13u
+xset11  rbl11 setg vset 0 sg13_lv_nmos w=1u l=0.13u
+xset11p rbl11 setgb vset vddh sg13_lv_pmos w=0.5u l=0.13u
 xsa11   rbl11 vref sae q11 qb11 vdda_sa 0 kea_sense
 xls11   q11 qb11 out11 vddh 0 kea_lshift
 cout11  out11 0 10f
 cbl12   rbl12 0 {cbl}
 xpre12  rbl12 pre vdda kea_precharge
-xset12  rbl12 setg vset 0 sg13_lv_nmos w=0.3u l=0.13u
-xset12p rbl12 setgb vset vddh sg13_lv_pmos w=0.15u l=0.13u
+xset12  rbl12 setg vset 0 sg13_lv_nmos w=1u l=0.13u
+xset12p rbl12 setgb vset vddh sg13_lv_pmos w=0.5u l=0.13u
 xsa12   rbl12 vref sae q12 qb12 vdda_sa 0 kea_sense
 xls12   q12 qb12 out12 vddh 0 kea_lshift
 cout12  out12 0 10f
 cbl13   rbl13 0 {cbl}
 xpre13  rbl13 pre vdda kea_precharge
-xset13  rbl13 setg vset 0 sg13_lv_nmos w=0.3u l=0.13u
-xset13p rbl13 setgb vset vddh sg13_lv_pmos w=0.15u l=0.13u
+xset13  rbl13 setg vset 0 sg13_lv_nmos w=1u l=0.13u
+xset13p rbl13 setgb vset vddh sg13_lv_pmos w=0.5u l=0.13u
 xsa13   rbl13 vref sae q13 qb13 vdda_sa 0 kea_sense
 xls13   q13 qb13 out13 vddh 0 kea_lshift
 cout13  out13 0 10f
 cbl14   rbl14 0 {cbl}
 xpre14  rbl14 pre vdda kea_precharge
-xset14  rbl14 setg vset 0 sg13_lv_nmos w=0.3u l=0.13u
-xset14p rbl14 setgb vset vddh sg13_lv_pmos w=0.15u l=0.13u
+xset14  rbl14 setg vset 0 sg13_lv_nmos w=1u l=0.13u
+xset14p rbl14 setgb vset vddh sg13_lv_pmos w=0.5u l=0.13u
 xsa14   rbl14 vref sae q14 qb14 vdda_sa 0 kea_sense
 xls14   q14 qb14 out14 vddh 0 kea_lshift
 cout14  out14 0 10f
 cbl15   rbl15 0 {cbl}
 xpre15  rbl15 pre vdda kea_precharge
-xset15  rbl15 setg vset 0 sg13_lv_nmos w=0.3u l=0.13u
-xset15p rbl15 setgb vset vddh sg13_lv_pmos w=0.15u l=0.13u
+xset15  rbl15 setg vset 0 sg13_lv_nmos w=1u l=0.13u
+xset15p rbl15 setgb vset vddh sg13_lv_pmos w=0.5u l=0.13u
 xsa15   rbl15 vref sae q15 qb15 vdda_sa 0 kea_sense
 xls15   q15 qb15 out15 vddh 0 kea_lshift
 cout15  out15 0 10f

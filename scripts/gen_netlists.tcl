@@ -84,6 +84,9 @@ foreach input $inputs {
     append text "xr$input ${input}b ck ckb ${input}q ${input}n vdda vss kea_dff\n"
 }
 
+append text "\n* read reference decoupling\n"
+append text "xvrefcap vref vss kea_vrefcap\n"
+
 append text "\n* decoder and timing\n"
 set address {}
 foreach bit [range 4] { lappend address a${bit}q a${bit}n }
