@@ -29,3 +29,6 @@ Clock stall under 21 registers
 
 Decode replica shorter than the decoder
    At sf the first decode replica raised WLEN 6.7 ns after the clock, while the last row select settled 7.4 to 7.7 ns after it, so a row line could pulse on the previous address. The replica now copies the register's slave gate and output stage with their real gate loads and has two more margin stages. WLEN then rises after the last row select has settled at every corner (sf 6.0 against 7.0 ns, ss 16.3 against 20.8 ns, fs 4.6 against 5.4 ns, tt 4.8 against 5.8 ns, ff at 0.8 V 1.3 against 1.5 ns), from the same plain ngspice runs.
+
+Sense-amplifier kickback
+   In the whole macro at tt, 0.6 V, the StrongARM's 2/0.5 um input pair pulled RBL from 0.62 to 0.45 V and VREF from 0.45 to 0.34 V within 2 ns of SAE rising, on a 0.15 V margin. On the new sense bench (16 comparators on one VREF, a real column on the measured RBL) the old design kicked 153 mV and misread one of four reads at tt, 0.6 V. Narrower inputs alone still kicked 80 to 90 mV at ff, 0.8 V, because the input pair's sources and drains swing the full supply when the tail switch closes. The clock switch of the StrongARM now sits above the input pair, split into one switch a branch, and the 0.3/1 um inputs have grounded sources, so they stay inverted and only their drains move. A dummy nMOS on each input, driven by the inverse of SAE, takes back the channel charge that the rising drains release. VREF is decoupled by a 1 pF MIM capacitor (``kea_vrefcap``). The largest kick on the sense bench is now 6.7 to 10.7 mV over the five corners at 0.6 and 0.8 V, and 30 mismatch samples each at ss, 0.6 V and ff, 0.8 V read a 50 mV input correctly (largest kick 9.7 and 21.8 mV, on a one-column cut of the bench). These figures come from plain ngspice runs of the schematic. The price is idle current: one comparator draws 2.8 nA at ff, 0.4 V, 70 C, about 45 nA for 16, against 8 nA for the old tail.
