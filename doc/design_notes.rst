@@ -32,3 +32,6 @@ Decode replica shorter than the decoder
 
 Sense-amplifier kickback
    In the whole macro at tt, 0.6 V, the StrongARM's 2/0.5 um input pair pulled RBL from 0.62 to 0.45 V and VREF from 0.45 to 0.34 V within 2 ns of SAE rising, on a 0.15 V margin. On the new sense bench (16 comparators on one VREF, a real column on the measured RBL) the old design kicked 153 mV and misread one of four reads at tt, 0.6 V. Narrower inputs alone still kicked 80 to 90 mV at ff, 0.8 V, because the input pair's sources and drains swing the full supply when the tail switch closes. The clock switch of the StrongARM now sits above the input pair, split into one switch a branch, and the 0.3/1 um inputs have grounded sources, so they stay inverted and only their drains move. A dummy nMOS on each input, driven by the inverse of SAE, takes back the channel charge that the rising drains release. VREF is decoupled by a 1 pF MIM capacitor (``kea_vrefcap``). The largest kick on the sense bench is now 6.7 to 10.7 mV over the five corners at 0.6 and 0.8 V, and 30 mismatch samples each at ss, 0.6 V and ff, 0.8 V read a 50 mV input correctly (largest kick 9.7 and 21.8 mV, on a one-column cut of the bench). These figures come from plain ngspice runs of the schematic. The price is idle current: one comparator draws 2.8 nA at ff, 0.4 V, 70 C, about 45 nA for 16, against 8 nA for the old tail.
+
+Standby over its limit
+   The first standby run from a transient (a write and a read at 0.6 V, then the clock stopped and VDDA at 0.4 V, ff, 70 C) drew 436.8 nA, 412.1 nA from VDDA and 24.6 nA from VDDH, against 400 nA. The new comparators add about 45 nA over the old tail. The pMOS of the row drivers that are off at rest sit at the full VDS, and 16 rows of 1.2 um WWL and RWL drivers, 0.6 um header drivers and 0.3 um foot pre-drivers made up a large share. Their length went from 0.13 to 0.3 um, since a longer pMOS leaks less in this kit and none of them times a critical edge. The WWL and RWL change alone gave 401.5 nA, and all four 384.9 nA (360.2 nA from VDDA, 24.6 nA from VDDH). Access at ss, 0.6 V stayed at 113 ns with the first change. These figures come from ``signoff sim`` runs of the schematic at one corner.

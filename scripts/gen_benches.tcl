@@ -260,7 +260,7 @@ foreach row [range $rows] {
     }
     append body "$line\n"
 }
-append body "\n.tran 1n {$end*per} 0 100n\n.save v(clk) v(vdda)"
+append body "\n.tran 1n {$end*per} 0 100n\n.save v(clk) v(vdda) v(vddh)"
 set cells {}
 foreach row [range $rows] {
     if {$row == $victim} continue
@@ -276,7 +276,7 @@ foreach cell $cells {
     append body "let $name = v(xdut.xarray.x$name.q) - v(xdut.xarray.x$name.qb)\n"
     lappend vectors $name
 }
-append body "wrdata disturb.dat clk vdda [join $vectors]\n.endc\n"
+append body "wrdata disturb.dat clk vdda vddh [join $vectors]\n.endc\n"
 write_file disturb.sp [deck "kea_lowrail disturb: unaddressed rows through 16 writes to one row" \
     $operations $body]
 
