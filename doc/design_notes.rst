@@ -35,3 +35,6 @@ Sense-amplifier kickback
 
 Standby over its limit
    The first standby run from a transient (a write and a read at 0.6 V, then the clock stopped and VDDA at 0.4 V, ff, 70 C) drew 436.8 nA, 412.1 nA from VDDA and 24.6 nA from VDDH, against 400 nA. The new comparators add about 45 nA over the old tail. The pMOS of the row drivers that are off at rest sit at the full VDS, and 16 rows of 1.2 um WWL and RWL drivers, 0.6 um header drivers and 0.3 um foot pre-drivers made up a large share. Their length went from 0.13 to 0.3 um, since a longer pMOS leaks less in this kit and none of them times a critical edge. The WWL and RWL change alone gave 401.5 nA, and all four 384.9 nA (360.2 nA from VDDA, 24.6 nA from VDDH). Access at ss, 0.6 V stayed at 113 ns with the first change. These figures come from ``signoff sim`` runs of the schematic at one corner.
+
+Unwritten cells resolving mid-run
+   After the clock repair the whole pattern still stopped at ss, 0.6 V (3.32 us, 'timestep too small') and at ff, 0.8 V (37.5 us), and swapping either the new comparator or the new row driver back in made the ss stop go away, so the stop moved with any change of the netlist. All node voltages of the ss run, saved up to the stop, showed 208 cells of the 13 rows not yet written sitting between their states (Q and QB near 0.29 V, or 0.23 and 0.34 V) and drifting apart, and stack nodes of the decoder and row drivers held at -0.14 V. The operating point had left every unwritten cell metastable, and the stop came as many of them regenerated at once. Every whole-macro deck now gives each cell a start state by ``.ic`` (the complement of the first checkerboard, so the first writes flip every cell), as a powered-up array always has one.
