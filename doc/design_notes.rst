@@ -38,3 +38,6 @@ Standby over its limit
 
 Unwritten cells resolving mid-run
    After the clock repair the whole pattern still stopped at ss, 0.6 V (3.32 us, 'timestep too small') and at ff, 0.8 V (37.5 us), and swapping either the new comparator or the new row driver back in made the ss stop go away, so the stop moved with any change of the netlist. All node voltages of the ss run, saved up to the stop, showed 208 cells of the 13 rows not yet written sitting between their states (Q and QB near 0.29 V, or 0.23 and 0.34 V) and drifting apart, and stack nodes of the decoder and row drivers held at -0.14 V. The operating point had left every unwritten cell metastable, and the stop came as many of them regenerated at once. Every whole-macro deck now gives each cell a start state by ``.ic`` (the complement of the first checkerboard, so the first writes flip every cell), as a powered-up array always has one.
+
+Stops after a rising edge at ff, 0.8 V
+   With the cells' start data set, the 4-cycle cut of the pattern ran to its end at ss, 0.6 V, but at ff, 0.8 V it stopped 0.3 ns after a rising clock pin edge (2.5003 us, and 1.5003 us with a 20 ns step ceiling), as the whole-pattern run had at 37.5003 us. No node lay outside the rails at the stop. The stop went away with the old comparator, with the old row drivers, or with only the header and foot pre-driver pMOS back at 0.13 um, so it follows small netlist changes rather than one block. The same deck ran to 2.7 us at ff, 0.8 V with ``method=trap`` and to 3.8 us at ss, sf, tt and fs at 0.6 V, 134 to 156 s of CPU each, so sign-off runs with trapezoidal integration at reltol 1e-4. The cause inside the solver was not found, and a whole-macro run that stops still gives no figure.
