@@ -41,3 +41,6 @@ Unwritten cells resolving mid-run
 
 Stops after a rising edge at ff, 0.8 V
    With the cells' start data set, the 4-cycle cut of the pattern ran to its end at ss, 0.6 V, but at ff, 0.8 V it stopped 0.3 ns after a rising clock pin edge (2.5003 us, and 1.5003 us with a 20 ns step ceiling), as the whole-pattern run had at 37.5003 us. No node lay outside the rails at the stop. The stop went away with the old comparator, with the old row drivers, or with only the header and foot pre-driver pMOS back at 0.13 um, so it follows small netlist changes rather than one block. The same deck ran to 2.7 us at ff, 0.8 V with ``method=trap`` and to 3.8 us at ss, sf, tt and fs at 0.6 V, 134 to 156 s of CPU each, so sign-off runs with trapezoidal integration at reltol 1e-4. The cause inside the solver was not found, and a whole-macro run that stops still gives no figure.
+
+SR output latches left metastable (open)
+   In the sign-off run with trapezoidal integration the pattern still stopped at ss, 0.6 V (9.86 us) and sf, 0.6 V (47.5 us), and disturb stopped at ff, 0.6 V (0.511 us). All node voltages of the ss case, saved up to the stop, showed the SR output latch of column 8 at 0.12 and 0.44 V, regenerating at that instant. The first 16 cycles of the pattern are writes, so no read had set the output latches, and the operating point had left them between their states, as it had left the cells. The cure is the same as for the cells, a start state for every output latch in each whole-macro deck. It is not in this revision, because it has not been run over the corners yet.
