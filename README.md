@@ -15,32 +15,56 @@ The bit cell has ten transistors. A four-transistor read buffer touches the stor
  VREF ─────────────────────────────────────────────┘        replica column ──┘ write drivers
 ```
 
-## 2. Results
+## 2. Ports and timing
 
-Every figure below comes from the schematic (no layout exists yet). The table is introduced by the run that made each figure.
+The pins are listed in the table below. Digital pins use VDDH levels.
 
-| Row | Corner | Figure | Source and run |
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | every rising edge starts one access |
+| A[3:0], D[15:0], WE | in | address, write data and write enable, registered at the rising CLK edge |
+| TM | in | test mode, the controller drives A, D and WE while TM is 1 |
+| Q[15:0] | out | read data, held until the next read |
+| VREF | in | read reference, VDDA - 0.15 V, decoupled by 1 pF inside the macro |
+| VDDA | supply | array and periphery, 0.6 to 0.8 V, 0.4 V in retention |
+| VDDH | supply | pins, test mux and level-shifter outputs, 1.08 to 1.32 V |
+| VSS | supply | ground |
+
+The clock period is 1 us from 0.6 to 0.8 V and 2 us at 0.5 V. A, D and WE must be launched on the falling CLK edge, so the input registers see half a period of setup and of hold. A host that changes them at the rising edge can violate the hold time at slow corners, because the internal clock passes a buffer on VDDA. Every whole-macro testbench launches its inputs in this way. To retain data, the clock is stopped low and VDDA is then lowered to 0.4 V.
+
+## 3. Results
+
+Every figure below comes from the schematic, since no layout exists yet, and from one run: `bash .ci/run` on a clean clone of this revision, which ran `signoff run signoff/kea_lowrail.toml` (trapezoidal integration, reltol 1e-4). The table gives the worst figure of each row over the corners named.
+
+| Row | Limit | Figure | Corners |
 |---|---|---|---|
-| level-shifter delay, mean plus 3 sigma | sf, 0 C, VDDH 1.32 V | 5.6 ns (limit 100 ns) | schematic, `signoff sim signoff/kea_lowrail.toml lshift --corner sf --samples 30` |
-| level-shifter leakage, worst of 30 samples | ff, 70 C, VDDH 1.32 V | 2.85 nA | schematic, `signoff sim ... lshift --corner ff --samples 30` |
-| pattern, four-cycle deck (two writes, two reads) | tt, 0.6 V | 0 of 32 bits wrong, 173 s of CPU | schematic, plain ngspice run of a four-cycle deck made by the bench generator |
-| hold_snm, mean minus 3 sigma, 30 samples | worst of five corners (fs), 0.4 V | 91.5 mV (limit 40 mV) | schematic, `signoff sim signoff/kea_lowrail.toml hold_snm` |
-| hold_snm_low | tt, 0.3 V | 113.3 mV (stretch, above 0) | schematic, same run |
-| read_ratio, mean minus 3 sigma, 30 samples | worst of ff and fs, 0.6 V | 125.5 dB (limit 33.98 dB) | schematic, `signoff sim signoff/kea_lowrail.toml read_ratio` |
-| write_margin, mean minus 3 sigma, 30 samples | tt, 0.6 V | 118.1 mV (limit 60 mV) | schematic, `signoff sim signoff/kea_lowrail.toml write_margin --corner tt` |
+| pattern_typical, bits wrong | 0 | 0 (smallest sense margin 168.1 mV) | tt, 0.6 V |
+| pattern, bits wrong | 0 | 0 where the run reached its end; no value at ss and sf 0.6 V, where it stopped | five corners, 0.6 and 0.8 V |
+| unique, bits wrong | 0 | UNIQUE | tt, 0.6 V |
+| disturb, cells flipped | 0 | 0 at fs (smallest hold 600 mV); no value at ff, where it stopped | ff, fs, 0.6 V |
+| access, clock to Q | 500 ns | 114.2 ns at ss, 47.2 ns at sf | ss, sf, 0.6 V |
+| hold_snm, mean minus 3 sigma | 40 mV | 91.5 mV at fs | five corners, 0.4 V |
+| write_margin, mean minus 3 sigma | 60 mV | 35.3 mV at ss and 58.3 mV at sf, not met; 118.3 mV and above at tt, fs and ff | five corners, 0.6 V |
+| read_ratio, mean minus 3 sigma | 33.98 dB | 125.5 dB at ff | ff, fs, 0.6 V |
+| standby, VDDA plus VDDH | 400 nA | 388.3 nA | ff, 0.4 V |
+| read_energy | 2 pJ | 0.72 pJ | tt, 0.6 V |
+| write_window | 50 ns | 494.6 ns where the pattern reached its end | five corners, 0.6 and 0.8 V |
+| sense_kick | 30 mV | 10.7 mV | five corners, 0.6 and 0.8 V |
+| sense_reads, reads wrong | 0 | 0 | five corners, 0.6 and 0.8 V |
+| lshift_delay, mean plus 3 sigma | 100 ns | 5.6 ns | sf |
 
-The rows not in this table are not met yet. `signoff/pending` lists every open row and part with its reason.
+The rows that are not met, and the parts that are not built yet (the March C- controller, the behavioural model, the drawn array and the planted faults), stand in `signoff/pending` with the last figure or error of each. The design notes in `doc/design_notes.rst` record each failure met on the way, and `doc/design_review.rst` keeps the review findings with the run that covers each.
 
-## 3. Tools
+## 4. Tools
 
 The project needs ngspice, Tcl 8.6 with tcltest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the machine and is not part of this project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 
-## 4. Setup and use
+## 5. Setup and use
 
 The whole-macro pattern at the typical corner, with its table:
 
     make pattern
 
-The tests (the tcltest suite, then `signoff run` on the configuration):
+The tests (the tcltest suite, then `signoff run` on every configuration in `signoff/`):
 
     make test
