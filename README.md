@@ -34,13 +34,13 @@ The clock period is 1 us from 0.6 to 0.8 V and 2 us at 0.5 V. A, D and WE must b
 
 ## 3. Results
 
-Every figure below comes from the schematic, since no layout exists yet, and from one run: `bash .ci/run` on a clean clone of this revision, which ran `signoff run signoff/kea_lowrail.toml` (trapezoidal integration, reltol 1e-4). The table gives the worst figure of each row over the corners named.
+Every figure below comes from the schematic, since no layout exists yet, and from one run: `bash .ci/run` on a clean clone of this revision, which ran `signoff run signoff/kea_lowrail.toml` (trapezoidal integration, reltol 1e-4) in 58 minutes on 8 cores. The table gives the worst figure of each row over the corners named.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
 | pattern_typical, bits wrong | 0 | 0 (smallest sense margin 168.1 mV) | tt, 0.6 V |
 | pattern, bits wrong | 0 | 0 where the run reached its end; no value at ss and sf 0.6 V, where it stopped | five corners, 0.6 and 0.8 V |
-| unique, bits wrong | 0 | UNIQUE | tt, 0.6 V |
+| unique, bits wrong | 0 | 0 (smallest sense margin 167.7 mV) | tt, 0.6 V |
 | disturb, cells flipped | 0 | 0 at fs (smallest hold 600 mV); no value at ff, where it stopped | ff, fs, 0.6 V |
 | access, clock to Q | 500 ns | 114.2 ns at ss, 47.2 ns at sf | ss, sf, 0.6 V |
 | hold_snm, mean minus 3 sigma | 40 mV | 91.5 mV at fs | five corners, 0.4 V |
