@@ -44,3 +44,6 @@ Stops after a rising edge at ff, 0.8 V
 
 SR output latches left metastable (open)
    In the sign-off run with trapezoidal integration the pattern still stopped at ss, 0.6 V (9.86 us) and sf, 0.6 V (47.5 us), and disturb stopped at ff, 0.6 V (0.511 us). All node voltages of the ss case, saved up to the stop, showed the SR output latch of column 8 at 0.12 and 0.44 V, regenerating at that instant. The first 16 cycles of the pattern are writes, so no read had set the output latches, and the operating point had left them between their states, as it had left the cells. The cure is the same as for the cells, a start state for every output latch in each whole-macro deck. It is not in this revision, because it has not been run over the corners yet.
+
+Pattern run time over its budget
+   In the clean-clone sign-off run (8 runs side by side on 8 cores, trapezoidal integration, reltol 1e-4, 100 ns step ceiling) a whole 64-cycle pattern took 26 to 32 minutes from deck to log: tt 28 and 29, ff 27 and 28, fs 27 and 26, sf 30 (0.8 V) and ss 32 (0.8 V) minutes at 0.6 and 0.8 V. That is about twice the 15-minute budget. The clock repair took 126 devices out of the registers, and the wider step ceiling saved about 10% of the Newton iterations (5,663 against 6,175 for a 6-cycle cut at tt), but device evaluation of about 4,500 PSP instances still sets the cost of every timepoint. The whole sign-off run took 58 minutes.

@@ -40,7 +40,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - CPU time of the 64-cycle pattern
      - serious
      - Short periphery, KLU solver, 20 ns maximum step, long runs first in the limits file
-     - CPU of each pattern run recorded in the design notes
+     - wall time of each pattern run in the sign-off run, recorded in the design notes (26 to 32 minutes, over the 15-minute budget)
    * - R7
      - A weakened read path moved model and transistors alike
      - serious

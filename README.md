@@ -34,7 +34,7 @@ The clock period is 1 us from 0.6 to 0.8 V and 2 us at 0.5 V. A, D and WE must b
 
 ## 3. Results
 
-Every figure below comes from the schematic, since no layout exists yet, and from one run: `bash .ci/run` on a clean clone of this revision, which ran `signoff run signoff/kea_lowrail.toml` (trapezoidal integration, reltol 1e-4) in 58 minutes on 8 cores. The table gives the worst figure of each row over the corners named.
+Every figure below comes from the schematic, since no layout exists yet, and from one run: `bash .ci/run` on a clean clone of this revision's circuits and benches, which ran `signoff run signoff/kea_lowrail.toml` (trapezoidal integration, reltol 1e-4) in 58 minutes on 8 cores. The table gives the worst figure of each row over the corners named.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
