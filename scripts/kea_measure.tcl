@@ -7,8 +7,13 @@ package require Tcl 8.6
 package provide kea_measure 1.0
 
 namespace eval kea {
-    namespace export read_sweep seevinck worst ratio_db log_values read_table column value_at crossings first_after overlap read_expect check_run
+    namespace export finite read_sweep seevinck worst ratio_db log_values read_table column value_at crossings first_after overlap read_expect check_run
     variable min_points 20
+}
+
+# A number that is neither text, NaN nor infinite.
+proc kea::finite {value} {
+    expr {[string is double -strict $value] && ![string match -nocase *nan* $value] && ![string match -nocase *inf* $value]}
 }
 
 # Read a DC sweep written by 'wrdata' (with or without 'set wr_vecnames' / 'wr_singlescale').
@@ -39,7 +44,7 @@ proc kea::read_sweep {path} {
         set x [lindex $words 0]
         set y [lindex $words end]
         foreach v [list $x $y] {
-            if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+            if {![kea::finite $v]} {
                 error "sweep $path line $lineno is garbled: '$line'"
             }
         }
@@ -120,7 +125,7 @@ proc kea::seevinck {fwd rev} {
 proc kea::worst {which values} {
     if {[llength $values] == 0} {error "no values to pick from"}
     foreach v $values {
-        if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+        if {![kea::finite $v]} {
             error "not a finite number: '$v'"
         }
     }
@@ -134,7 +139,7 @@ proc kea::worst {which values} {
 # 20 log10 of |num/den|; both must be finite and non-zero.
 proc kea::ratio_db {num den} {
     foreach v [list $num $den] {
-        if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+        if {![kea::finite $v]} {
             error "not a finite number: '$v'"
         }
     }
@@ -190,7 +195,7 @@ proc kea::read_table {path} {
             error "table $path line $lineno is garbled"
         }
         foreach word $words {
-            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+            if {![kea::finite $word]} {
                 error "table $path line $lineno is garbled: '$word'"
             }
         }
