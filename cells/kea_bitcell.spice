@@ -10,8 +10,8 @@ xpd_q   q   qb  vss  vss  sg13_lv_nmos w=0.15u l=0.13u   $ minimum L, longer nMO
 xpd_qb  qb  q   vss  vss  sg13_lv_nmos w=0.15u l=0.13u
 
 * write access
-xax_q   wbl  wwl q   vss  sg13_lv_nmos w=0.15u l=0.13u   $ no pull-up fight once vvdd floats
-xax_qb  wblb wwl qb  vss  sg13_lv_nmos w=0.15u l=0.13u
+xax_q   wbl  wwl q   vss  sg13_lv_nmos w=0.36u l=0.13u   $ write at ss, 0 C in 50 ns; leaks no more than 0.15u
+xax_qb  wblb wwl qb  vss  sg13_lv_nmos w=0.36u l=0.13u
 
 * read buffer inverter on the array supply
 xbp     qbb qb  vdda vdda sg13_lv_pmos w=0.15u l=0.13u   $ only gates load qbb

@@ -35,7 +35,7 @@ set folder [expr {[llength $argv] > 0 ? [lindex $argv 0] : "cells"}]
 # ============================================================================
 set ports [concat [names wbl $columns] [names wblb $columns] [names rbl $columns] \
                [names wwl $rows] [names rwl $rows] [names foot $rows] [names vvdd $rows] vdda vss]
-set text [banner kea_array.spice "16 x 16 bit cells with wire loads"]
+set text [banner kea_array.spice "16 x 16 bit cells"]
 append text ".subckt kea_array [join $ports]\n"
 
 append text "\n* cells\n"
@@ -46,19 +46,6 @@ foreach row [range $rows] {
     }
 }
 
-append text "\n* estimated column wire\n"
-foreach column [range $columns] {
-    foreach line {wbl wblb rbl} {
-        append text "cw_$line$column $line$column vss ${wire_column_ff}f\n"
-    }
-}
-
-append text "\n* estimated row wire\n"
-foreach row [range $rows] {
-    foreach line {wwl rwl foot vvdd} {
-        append text "cw_$line$row $line$row vss ${wire_row_ff}f\n"
-    }
-}
 append text ".ends kea_array\n"
 
 set file [open [file join $folder kea_array.spice] w]
@@ -102,6 +89,20 @@ append text "\n* array and replica column\n"
 append text "xarray [join [concat [names wbl $columns] [names wblb $columns] [names rbl $columns] \
     [names wwl $rows] [names rwl $rows] [names foot $rows] [names vvdd $rows]]] vdda vss kea_array\n"
 append text "xrep rblr pre [join [names rwl $rows]] [join [names foot $rows]] vdda vss kea_replica\n"
+
+# The array's wire loads stand in the core, outside the array that LVS compares, until
+# the drawn array is simulated from its extraction.
+append text "\n* estimated array wire\n"
+foreach column [range $columns] {
+    foreach line {wbl wblb rbl} {
+        append text "cw_$line$column $line$column vss ${wire_column_ff}f\n"
+    }
+}
+foreach row [range $rows] {
+    foreach line {wwl rwl foot vvdd} {
+        append text "cw_$line$row $line$row vss ${wire_row_ff}f\n"
+    }
+}
 
 append text "\n* columns\n"
 foreach column [range $columns] {
