@@ -4,15 +4,19 @@
 CONFIG  := signoff/kea_lowrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists benches test unit signoff pattern clean
+.PHONY: all netlists benches layout test unit signoff pattern clean
 
-all: netlists benches
+all: netlists benches layout
 
 netlists:
 	tclsh scripts/gen_netlists.tcl cells
 
 benches:
 	tclsh scripts/gen_benches.tcl bench
+
+# array tiled from the drawn bit cell, into build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tile_array.tcl
 
 # tcltest suite, then the whole sign-off run
 test: all unit signoff

@@ -85,7 +85,7 @@ proc stimulus {operations} {
 # Supplies and reference are lines of SPICE, so that the standby deck can
 # lower VDDA after its accesses.
 proc fixture {supply reference} {
-    global bits
+    global bits rows
     set pins {}
     set controls {}
     set outputs {}
@@ -99,7 +99,10 @@ proc fixture {supply reference} {
     append text "\n* output pin loads\n"
     foreach output $outputs { append text "c$output $output 0 10f\n" }
     append text "\n* macro\n"
-    append text "xdut clk [join $pins] we tm [join $controls] cwe [join $outputs] vref vdda vddh 0 kea_core\n"
+    set array [concat [names wbl $bits] [names wblb $bits] [names rbl $bits] \
+                   [names wwl $rows] [names rwl $rows] [names foot $rows] [names vvdd $rows]]
+    append text "xdut clk [join $pins] we tm [join $controls] cwe [join $outputs] [join $array] vref vdda vddh 0 kea_core\n"
+    append text "xarray [join $array] vdda 0 kea_array\n"
     return $text
 }
 
@@ -119,13 +122,24 @@ proc start_data {} {
     foreach row [range $rows] {
         set line ".ic"
         foreach column [range $bits] {
-            set cell xdut.xarray.xr${row}c$column
+            set cell xarray.xr${row}c$column
             set one [expr {1 - (([checkerboard $row 0] >> $column) & 1)}]
             append line " v($cell.q)=[expr {$one ? "{vdd}" : 0}] v($cell.qb)=[expr {$one ? 0 : "{vdd}"}]"
         }
         append text "$line\n"
     }
     return $text
+}
+
+# The SR output latches are set to 0 as well. Left metastable by the operating
+# point, they resolved on their own before the first read and stopped ss runs.
+proc latch_start {} {
+    global bits
+    set line ".ic"
+    foreach column [range $bits] {
+        append line " v(xdut.sq$column)=0 v(xdut.sqb$column)={vdd}"
+    }
+    return "\n* output latches\n$line\n"
 }
 
 proc deck {title operations body {supply ""} {reference ""} {start 1}} {
@@ -139,6 +153,7 @@ proc deck {title operations body {supply ""} {reference ""} {start 1}} {
     append text [fixture $supply $reference]
     append text [stimulus $operations]
     if {$start} { append text [start_data] }
+    append text [latch_start]
     append text $body
     append text ".end\n"
     return $text
@@ -149,18 +164,18 @@ proc wave_body {end file {saves ""} {measures ""} {rowlines 0}} {
     global bits rows
     set vectors [concat clk vdda vddh vref [names q $bits]]
     append saves " v(clk) v(vdda) v(vddh) v(vref) v(xdut.sae)"
-    foreach bit [range $bits] { append saves " v(q$bit) v(xdut.rbl$bit)" }
+    foreach bit [range $bits] { append saves " v(q$bit) v(rbl$bit)" }
     if {$rowlines} {
-        foreach row [range $rows] { append saves " v(xdut.xrow$row.hdr) v(xdut.wwl$row)" }
+        foreach row [range $rows] { append saves " v(xdut.xrow$row.hdr) v(wwl$row)" }
     }
     set text "\n.tran 1n {$end*per} 0 100n\n.save [string trim $saves]\n"
     append text "\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n"
     append text "let sae = v(xdut.sae)\n"
-    foreach bit [range $bits] { append text "let rbl$bit = v(xdut.rbl$bit)\n" }
+    foreach bit [range $bits] { append text "let rbl$bit = v(rbl$bit)\n" }
     lappend vectors sae {*}[names rbl $bits]
     if {$rowlines} {
         foreach row [range $rows] {
-            append text "let hdr$row = v(xdut.xrow$row.hdr)\nlet wwl$row = v(xdut.wwl$row)\n"
+            append text "let hdr$row = v(xdut.xrow$row.hdr)\nlet wwl$row = v(wwl$row)\n"
             lappend vectors hdr$row wwl$row
         }
     }
@@ -273,7 +288,7 @@ set body "\n* checkerboard start data\n"
 foreach row [range $rows] {
     set line ".ic"
     foreach column [range $bits] {
-        set cell xdut.xarray.xr${row}c$column
+        set cell xarray.xr${row}c$column
         set one [expr {($row + $column) % 2}]
         append line " v($cell.q)=[expr {$one ? "{vdd}" : 0}] v($cell.qb)=[expr {$one ? 0 : "{vdd}"}]"
     }
@@ -284,7 +299,7 @@ set cells {}
 foreach row [range $rows] {
     if {$row == $victim} continue
     foreach column [range $bits] {
-        append body " v(xdut.xarray.xr${row}c$column.q) v(xdut.xarray.xr${row}c$column.qb)"
+        append body " v(xarray.xr${row}c$column.q) v(xarray.xr${row}c$column.qb)"
         lappend cells [list r${row}c$column [expr {($row + $column) % 2}]]
     }
 }
@@ -292,7 +307,7 @@ append body "\n\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n"
 set vectors {}
 foreach cell $cells {
     set name [lindex $cell 0]
-    append body "let $name = v(xdut.xarray.x$name.q) - v(xdut.xarray.x$name.qb)\n"
+    append body "let $name = v(xarray.x$name.q) - v(xarray.x$name.qb)\n"
     lappend vectors $name
 }
 append body "wrdata disturb.dat clk vdda vddh [join $vectors]\n.endc\n"

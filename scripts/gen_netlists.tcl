@@ -7,10 +7,6 @@
 set rows    16
 set columns 16
 
-# estimated wire loads, fF a line
-set wire_column_ff 6
-set wire_row_ff    9
-
 proc range {count} {
     set result {}
     for {set i 0} {$i < $count} {incr i} { lappend result $i }
@@ -55,8 +51,12 @@ close $file
 # ============================================================================
 # Core
 # ============================================================================
+# The array stands beside the core in every deck, so that a probe into it reads
+# the same on the schematic and on the extracted array.
+set array_nets [concat [names wbl $columns] [names wblb $columns] [names rbl $columns] \
+                    [names wwl $rows] [names rwl $rows] [names foot $rows] [names vvdd $rows]]
 set pins [concat clk [names a 4] [names d $columns] we tm [names ca 4] [names cd $columns] cwe \
-              [names q $columns] vref vdda vddh vss]
+              [names q $columns] $array_nets vref vdda vddh vss]
 set text [banner kea_core.spice "macro top level, blocks wired"]
 append text ".subckt kea_core [join $pins]\n"
 
@@ -85,24 +85,8 @@ foreach row [range $rows] {
     append text "xrow$row row$row w1 w2 r1 r2 wwl$row rwl$row foot$row vvdd$row vdda vss kea_rowdrv\n"
 }
 
-append text "\n* array and replica column\n"
-append text "xarray [join [concat [names wbl $columns] [names wblb $columns] [names rbl $columns] \
-    [names wwl $rows] [names rwl $rows] [names foot $rows] [names vvdd $rows]]] vdda vss kea_array\n"
+append text "\n* replica column\n"
 append text "xrep rblr pre [join [names rwl $rows]] [join [names foot $rows]] vdda vss kea_replica\n"
-
-# The array's wire loads stand in the core, outside the array that LVS compares, until
-# the drawn array is simulated from its extraction.
-append text "\n* estimated array wire\n"
-foreach column [range $columns] {
-    foreach line {wbl wblb rbl} {
-        append text "cw_$line$column $line$column vss ${wire_column_ff}f\n"
-    }
-}
-foreach row [range $rows] {
-    foreach line {wwl rwl foot vvdd} {
-        append text "cw_$line$row $line$row vss ${wire_row_ff}f\n"
-    }
-}
 
 append text "\n* columns\n"
 foreach column [range $columns] {
