@@ -66,7 +66,6 @@ xc12 vdda vdda 0 rbl0 0 vdda vdda vdda 0 kea_bitcell
 xc13 vdda vdda 0 rbl0 0 vdda vdda vdda 0 kea_bitcell
 xc14 vdda vdda 0 rbl0 0 vdda vdda vdda 0 kea_bitcell
 xc15 vdda vdda 0 rbl0 0 vdda vdda vdda 0 kea_bitcell
-cw0    rbl0 0 6f
 xpre0  rbl0 pre vdda kea_precharge
 xset0  rbl0 setg vset 0 sg13_lv_nmos w=1u l=0.13u
 xset0p rbl0 setgb vset vddh sg13_lv_pmos w=0.5u l=0.13u

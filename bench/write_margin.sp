@@ -35,8 +35,8 @@ vfoot foot 0 {vdd}
 * header pMOS of the row driver
 xhdr vvdd hdr vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 
-* Row supply wire of about 35 um over 16 cells, an estimate until the array is drawn.
-cvvdd vvdd 0 5f
+* The row supply carries no estimate. Its wire comes with the 16 extracted cells
+* (16.5 fF, against 17.0 fF on vvdd0 of the extracted array).
 
 * x1 is measured, x2..x16 hold a checkerboard and are rewritten with it
 x1  wbl1    wblb1   wwl rbl rwl foot vvdd vdda 0 kea_bitcell

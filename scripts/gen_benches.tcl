@@ -101,7 +101,7 @@ proc fixture {supply reference} {
     append text "\n* macro\n"
     set array [concat [names wbl $bits] [names wblb $bits] [names rbl $bits] \
                    [names wwl $rows] [names rwl $rows] [names foot $rows] [names vvdd $rows]]
-    append text "xdut clk [join $pins] we tm [join $controls] cwe [join $outputs] [join $array] vref vdda vddh 0 kea_core\n"
+    append text "xdut vref vdda vddh 0 clk [join $pins] we tm [join $controls] cwe [join $outputs] [join $array] kea_core\n"
     append text "xarray [join $array] vdda 0 kea_array\n"
     return $text
 }

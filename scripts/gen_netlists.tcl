@@ -52,11 +52,13 @@ close $file
 # Core
 # ============================================================================
 # The array stands beside the core in every deck, so that a probe into it reads
-# the same on the schematic and on the extracted array.
+# the same on the schematic and on the extracted array. Supplies lead the list,
+# because from about the 100th node of an instance on, ngspice takes a node
+# named like a parameter (vddh) for that parameter's value and leaves it open.
 set array_nets [concat [names wbl $columns] [names wblb $columns] [names rbl $columns] \
                     [names wwl $rows] [names rwl $rows] [names foot $rows] [names vvdd $rows]]
-set pins [concat clk [names a 4] [names d $columns] we tm [names ca 4] [names cd $columns] cwe \
-              [names q $columns] $array_nets vref vdda vddh vss]
+set pins [concat vref vdda vddh vss clk [names a 4] [names d $columns] we tm [names ca 4] \
+              [names cd $columns] cwe [names q $columns] $array_nets]
 set text [banner kea_core.spice "macro top level, blocks wired"]
 append text ".subckt kea_core [join $pins]\n"
 
