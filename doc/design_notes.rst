@@ -42,8 +42,49 @@ Unwritten cells resolving mid-run
 Stops after a rising edge at ff, 0.8 V
    With the cells' start data set, the 4-cycle cut of the pattern ran to its end at ss, 0.6 V, but at ff, 0.8 V it stopped 0.3 ns after a rising clock pin edge (2.5003 us, and 1.5003 us with a 20 ns step ceiling), as the whole-pattern run had at 37.5003 us. No node lay outside the rails at the stop. The stop went away with the old comparator, with the old row drivers, or with only the header and foot pre-driver pMOS back at 0.13 um, so it follows small netlist changes rather than one block. The same deck ran to 2.7 us at ff, 0.8 V with ``method=trap`` and to 3.8 us at ss, sf, tt and fs at 0.6 V, 134 to 156 s of CPU each, so sign-off runs with trapezoidal integration at reltol 1e-4. The cause inside the solver was not found, and a whole-macro run that stops still gives no figure.
 
-SR output latches left metastable (open)
-   In the sign-off run with trapezoidal integration the pattern still stopped at ss, 0.6 V (9.86 us) and sf, 0.6 V (47.5 us), and disturb stopped at ff, 0.6 V (0.511 us). All node voltages of the ss case, saved up to the stop, showed the SR output latch of column 8 at 0.12 and 0.44 V, regenerating at that instant. The first 16 cycles of the pattern are writes, so no read had set the output latches, and the operating point had left them between their states, as it had left the cells. The cure is the same as for the cells, a start state for every output latch in each whole-macro deck. It is not in this revision, because it has not been run over the corners yet.
+SR output latches left metastable
+   In the sign-off run with trapezoidal integration the pattern stopped at ss, 0.6 V (9.86 us) and sf, 0.6 V (47.5 us), and disturb stopped at ff, 0.6 V (0.511 us). All node voltages of the ss case, saved up to the stop, showed the SR output latch of column 8 at 0.12 and 0.44 V, regenerating at that instant. The first 16 cycles of the pattern are writes, so no read had set the output latches, and the operating point had left them between their states, as it had left the cells. Every whole-macro deck now starts each output latch with Q low by ``.ic``. On the schematic, disturb at ff, 0.6 V then ran to its end (16.25 us, no cell flipped, smallest hold 599.9 mV) and the pattern at sf, 0.6 V ran to its end with no bit wrong (smallest sense margin 167.6 mV, shortest write window 492.4 ns, 1,789 s of CPU). The pattern at ss, 0.6 V still stopped, at 8.005 us, 5 ns after a falling edge while the register masters switched, also with an ideal capacitor on VREF. These are plain ngspice runs of the schematic made before the supply-port repair below.
+
+Supply port read as a parameter
+   With the array moved out of the core, ``kea_core`` had 166 ports and VDDH came late in the list. Its level shifters then drew no current from VDDH in the standby run, and the test mux sat at 0.67 V in a transient at tt. A small deck reproduced the cause: from about the hundredth node of an instance line on, ngspice replaces a node whose name is also a parameter (``vddh``) by the parameter's value, and the port is left open. The supplies now lead the port list of ``kea_core`` and of its instance in every deck. Every run of the restructured core made before this change is void.
+
+Stops on the extracted array
+   With the extracted array in place, the pattern ran to its end at tt, 0.6 V with trapezoidal integration (no bit wrong, smallest sense margin 143.8 mV against 164.8 mV on the schematic array, shortest write window 493.9 ns, ``signoff sim`` at one corner). At ff, 0.8 V it stopped at 4.503 us, while all 16 cells of row 4 flipped at once on their floated supply, and standby at ff stopped at 1.007 us during its first write in the same way. Neither the maximum step (50 ns), the print step (0.5 ns), ``xmu=0.4`` (1.503 us) nor the sparse solver removed the stop. Gear at the same tolerances stopped at 2.500 us and 1.500 us (sparse solver), always 0.3 ns after a rising clock pin edge, when the pin crosses 0.39 V and the clock buffer starts to switch; with 2 ns pin edges it stopped 0.6 ns after the first edge, at the same pin voltage. The clock buffer alone with four registers ran through. A tighter charge tolerance carried the 6-cycle cut at ff, 0.8 V to its end (``chgtol=1e-15`` with twice the timepoints, ``chgtol=1e-16`` with 3.6 times), and so did backward Euler with five times the timepoints. The cause inside the solver was not found. These are plain ngspice runs of decks made by ``signoff sim``.
+
+   Trapezoidal integration also stopped access at sf, 0.6 V (1.502 us, in the first write), and gear stopped it at ss (1.507 us), so neither method alone runs every bench. The access, unique, disturb and standby decks now set ``chgtol=1e-15``. With it, access ran through at ss (113.4 ns, 659 s of CPU against 329 s without) and at sf (47.6 ns, 582 s), disturb at ff and fs (no cell flipped, 734 s at ff), and standby at ff (389.1 nA, 364.4 nA from VDDA and 24.6 nA from VDDH). The unique deck took more than 30 minutes at tt with it, so its time-out was raised to 60 minutes. The pattern keeps the default charge tolerance, because twice its cost does not fit the CI budget, and stands pending where it stops. These figures come from ``signoff sim`` at one corner on the extracted array.
 
 Pattern run time over its budget
    In the clean-clone sign-off run (8 runs side by side on 8 cores, trapezoidal integration, reltol 1e-4, 100 ns step ceiling) a whole 64-cycle pattern took 26 to 32 minutes from deck to log: tt 28 and 29, ff 27 and 28, fs 27 and 26, sf 30 (0.8 V) and ss 32 (0.8 V) minutes at 0.6 and 0.8 V. That is about twice the 15-minute budget. The clock repair took 126 devices out of the registers, and the wider step ceiling saved about 10% of the Newton iterations (5,663 against 6,175 for a 6-cycle cut at tt), but device evaluation of about 4,500 PSP instances still sets the cost of every timepoint. The whole sign-off run took 58 minutes.
+
+Crossings of the operating ranges
+   Each block's shortest bench was run once outside CI at the crossings that the operating ranges allow, on the schematic with gear integration. No block stopped working there. The figures are given in the table below, each as the block's bench prints it, with the row's statistic where the row has samples.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - ss, 0 C, VDDH 1.32 V
+        - ff, 70 C, VDDA 0.6 V, VDDH 1.08 V
+      * - hold_snm (mV)
+        - 123.6
+        - 110.6
+      * - write_margin (mV)
+        - 85.7
+        - 232.1
+      * - read_ratio (dB)
+        - 137.9
+        - 126.1
+      * - lshift delay (ns)
+        - 70.7
+        - 3.1
+      * - sense kick (mV)
+        - 7.2
+        - 6.7
+      * - sense_margin (mV)
+        - 167.3
+        - 168.2
+      * - pins setup and hold (ns)
+        - 6.3 and 0.22
+        - 0.94 and 0.20
+
+   With the MIM capacitor at its own worst corners against the transistors' (best-case capacitance at ss, worst-case at ff), the largest kick was 6.7 and 7.1 mV and the sense margin 168.5 and 167.3 mV. The lowest sense-timing ratio, mean minus 3 sigma, was 1.90 at ss with best-case capacitance, against 1.5. The level shifter at ss, 0 C, VDDH 1.32 V is the slowest block, with one sample alone at 65 ns, inside the 100 ns share of the access budget.

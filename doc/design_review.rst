@@ -100,7 +100,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Single-cell benches stayed on the schematic cell after the array was drawn
      - serious
      - The bit cell gets its own layout key, and bench loads come from the extracted array
-     - open, array layout not drawn
+     - hold_snm, write_margin and read_ratio simulate the extracted cell; the write-margin row supply (16.5 fF against 17.0 fF on the extracted array) and the sense bench's bitline (about 10 fF) are carried by 16 extracted cells, and every whole-macro bench simulates the extracted array
    * - R19
      - The retention pause never ran on transistors
      - serious
@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - One replica stack a row is as variable as a cell, so a fast replica and a 3-sigma weak cell can drop the sense ratio below 1 at ss, 0 C
      - serious
      - The replica has four stacks a row in parallel, which halves its spread; the ratio must be shown with replica and cell mismatch sampled together
-     - open, sense-margin row on a block bench of one read column beside the replica column
+     - project rows sense_margin (at least 50 mV) and sense_timing (RWL-to-SAE time over the weak cell's 50 mV development time, at least 1.5) on ``bench/sense_margin.sp``, one read column beside the replica column, 30 samples of replica and cell mismatch together at every corner
    * - S2
      - No block timed the end of a write, so a short header window or a WWL falling with the bitlines could lose a slow cell's new data
      - serious
@@ -140,4 +140,4 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A host launching A, D and WE at the rising CLK edge breaks the registers' hold time at ss, 0 C
      - serious
      - Users launch A, D and WE on the falling CLK edge, as the controller does
-     - every whole-macro bench launches on the falling edge at every corner
+     - every whole-macro bench launches on the falling edge at every corner; project rows setup_pins and hold_pins (``bench/pins.sp``) hold the half period less the pin setup and hold through test mux, input buffer and register at 100 ns or more at every corner with mismatch, a margin for the host's duty cycle (10% of the period), the controller's clock-to-output and clock skew

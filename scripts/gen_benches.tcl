@@ -159,8 +159,25 @@ proc deck {title operations body {supply ""} {reference ""} {start 1}} {
     return $text
 }
 
+# Transient and its cost
+# On the extracted array, trapezoidal runs of these benches stopped with
+# 'timestep too small' while 16 cells flipped on a floated row supply, and
+# ran through with a charge tolerance of 1e-15 C at twice the timepoints.
+# The pattern keeps the default, since twice its cost does not fit CI.
+set tight {access unique disturb standby}
+
+proc solve {end name} {
+    global tight
+    if {![regexp {^[0-9.]+[a-z]*$} $end]} { set end "\{$end\}" }
+    set text ""
+    if {$name in $tight} { append text "\n.option chgtol=1e-15" }
+    append text "\n.tran 1n $end 0 100n\n.control\nrun\n"
+    append text "rusage time\nrusage tranpoints\nrusage traniter\n"
+    return $text
+}
+
 # Waveforms for scripts/read_check.tcl: pins, SAE, VREF and every RBL.
-proc wave_body {end file {saves ""} {measures ""} {rowlines 0}} {
+proc wave_body {name end file {saves ""} {measures ""} {rowlines 0}} {
     global bits rows
     set vectors [concat clk vdda vddh vref [names q $bits]]
     append saves " v(clk) v(vdda) v(vddh) v(vref) v(xdut.sae)"
@@ -168,8 +185,8 @@ proc wave_body {end file {saves ""} {measures ""} {rowlines 0}} {
     if {$rowlines} {
         foreach row [range $rows] { append saves " v(xdut.xrow$row.hdr) v(wwl$row)" }
     }
-    set text "\n.tran 1n {$end*per} 0 100n\n.save [string trim $saves]\n"
-    append text "\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    set text "\n.save [string trim $saves]\n[solve "$end*per" $name]"
+    append text "set wr_singlescale\nset wr_vecnames\n"
     append text "let sae = v(xdut.sae)\n"
     foreach bit [range $bits] { append text "let rbl$bit = v(rbl$bit)\n" }
     lappend vectors sae {*}[names rbl $bits]
@@ -211,7 +228,7 @@ proc write_file {name text} {
 proc wave_bench {name title operations flags {saves ""} {measures ""}} {
     set end [expr {[llength $operations] + 0.25}]
     set rowlines [expr {"window" in $flags}]
-    write_file $name.sp [deck $title $operations [wave_body $end $name.dat $saves $measures $rowlines]]
+    write_file $name.sp [deck $title $operations [wave_body $name $end $name.dat $saves $measures $rowlines]]
     write_file $name.expect [expectations $operations $end $name.dat $flags]
 }
 
@@ -294,7 +311,7 @@ foreach row [range $rows] {
     }
     append body "$line\n"
 }
-append body "\n.tran 1n {$end*per} 0 100n\n.save v(clk) v(vdda) v(vddh)"
+append body "\n.save v(clk) v(vdda) v(vddh)"
 set cells {}
 foreach row [range $rows] {
     if {$row == $victim} continue
@@ -303,7 +320,7 @@ foreach row [range $rows] {
         lappend cells [list r${row}c$column [expr {($row + $column) % 2}]]
     }
 }
-append body "\n\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+append body "\n[solve "$end*per" disturb]set wr_singlescale\nset wr_vecnames\n"
 set vectors {}
 foreach cell $cells {
     set name [lindex $cell 0]
@@ -327,8 +344,7 @@ write_file disturb.expect $text
 set operations [list {write 3 0x5A5A} {read 3 0x5A5A} idle]
 set supply    "vdda vdda 0 pwl(0 0.6 3u 0.6 4u {vdd})"
 set reference "vref vref_s 0 pwl(0 0.45 3u 0.45 4u {vdd-0.15})"
-set body "\n.tran 1n 24u 0 100n\n.save v(vdda) v(vddh) i(vdda) i(vddh) v(q0) v(q1)\n"
-append body "\n.control\nrun\n"
+set body "\n.save v(vdda) v(vddh) i(vdda) i(vddh) v(q0) v(q1)\n[solve 24u standby]"
 append body "meas tran i_vdda avg i(vdda) from=19u to=24u\n"
 append body "meas tran i_vddh avg i(vddh) from=19u to=24u\n"
 append body "let i_vdda_na = -i_vdda * 1e9\nlet i_vddh_na = -i_vddh * 1e9\n"
