@@ -41,7 +41,9 @@ proc dcont {type x y} {
 # ============================================================================
 # Wells and taps
 # ============================================================================
-absrect nwell 0 1.10 [expr {$width + 0.45}] [expr {$height + 0.40}]
+# The n-well starts left of the cell edge to enclose the long pull-ups; in the
+# array it merges with the well of the mirrored neighbour.
+absrect nwell -0.15 1.10 [expr {$width + 0.45}] [expr {$height + 0.40}]
 
 # substrate tap on the vss corner, well tap on the vdda corner
 # The substrate tap is square so that its implant meets the pSD area rule
@@ -56,75 +58,85 @@ absrect m1  [expr {$width - 0.13}] [expr {$height - 0.16}] [expr {$width + 0.13}
 # ============================================================================
 # nMOS row
 # ============================================================================
-# write port and pull-downs, mirror image about x = 1.08
-rect ndiff -0.15 0.36 0.66 0.72
-rect ndiff  0.66 0.36 0.93 0.51
-rect ndiff  0.93 0.36 1.23 0.66
-rect ndiff  1.23 0.36 1.50 0.51
-rect ndiff  1.50 0.36 2.31 0.72
+# write port and pull-downs, mirror image about x = 1.11
+rect ndiff -0.15 0.36 0.69 0.72
+rect ndiff  0.69 0.36 0.96 0.51
+rect ndiff  0.96 0.36 1.26 0.66
+rect ndiff  1.26 0.36 1.53 0.51
+rect ndiff  1.53 0.36 2.37 0.72
 
 # read-buffer pull-down
-rect ndiff 2.52 0.36 2.82 0.66
-rect ndiff 2.82 0.36 3.09 0.51
-rect ndiff 3.09 0.36 3.39 0.66
+rect ndiff 2.58 0.36 2.88 0.66
+rect ndiff 2.88 0.36 3.15 0.51
+rect ndiff 3.15 0.36 3.45 0.66
 
-# read stack
-rect ndiff 3.60 0.36 4.72 0.66
+# The read stack sits higher than the other nMOS, so that it clears the
+# substrate tap on the corner (Act.b) by its height alone.
+rect ndiff 3.66 0.45 4.78 0.75
 
 # ============================================================================
 # pMOS row
 # ============================================================================
-rect pdiff 0.36 1.65 0.66 1.95
-rect pdiff 0.66 1.65 0.93 1.80
-rect pdiff 0.93 1.65 1.23 1.95
-rect pdiff 1.23 1.65 1.50 1.80
-rect pdiff 1.50 1.65 1.80 1.95
+# pull-ups, mirror image about x = 1.11
+rect pdiff -0.08 1.65 0.22 1.95
+rect pdiff  0.22 1.65 0.96 1.80
+rect pdiff  0.96 1.65 1.26 1.95
+rect pdiff  1.26 1.65 2.00 1.80
+rect pdiff  2.00 1.65 2.30 1.95
 
-rect pdiff 2.52 1.65 2.82 1.95
-rect pdiff 2.82 1.65 3.09 1.80
-rect pdiff 3.09 1.65 3.39 1.95
+# read-buffer pull-up
+rect pdiff 2.58 1.65 2.88 1.95
+rect pdiff 2.88 1.65 3.15 1.80
+rect pdiff 3.15 1.65 3.45 1.95
 
 # ============================================================================
 # Gates
 # ============================================================================
 # write access, contacted beside the q and qb columns
-rect poly 0.19 0.18 0.32 1.10
+rect poly 0.19 0.18 0.35 1.10
 rect poly -0.01 0.80 0.29 1.10
-rect poly 1.84 0.18 1.97 1.10
-rect poly 1.87 0.80 2.17 1.10
+rect poly 1.87 0.18 2.03 1.10
+rect poly 1.93 0.80 2.23 1.10
 
-# inverter gates qb (left) and q (right), pads on separate levels
-rect poly 0.73 0.18 0.86 1.98
-rect poly 0.70 0.80 1.00 1.10
-rect poly 1.30 0.18 1.43 1.98
-rect poly 1.16 1.19 1.46 1.49
+# Inverter gates qb (left) and q (right): a minimum stem over the pull-down,
+# widened to the long pull-up above it. The qb gate is contacted above its
+# pull-up and the q gate beside its stem, both clear of the wwl line.
+rect poly 0.76 0.18 0.89 1.47
+rect poly 0.29 1.47 0.89 1.98
+rect poly 0.43 1.98 0.73 2.36
+rect poly 1.33 0.18 1.46 1.47
+rect poly 1.33 1.47 1.93 1.98
+rect poly 1.15 1.19 1.45 1.49
 
 # read buffer
-rect poly 2.89 0.18 3.02 1.98
-rect poly 2.70 1.28 3.00 1.58
+rect poly 2.95 0.18 3.08 1.98
+rect poly 2.76 1.28 3.06 1.58
 
 # read stack, rwl then qbb
-rect poly 3.94 0.18 4.07 2.36
-rect poly 3.79 2.06 4.09 2.36
-rect poly 4.25 0.18 4.38 1.95
-rect poly 4.28 1.65 4.58 1.95
+rect poly 4.00 0.27 4.13 2.36
+rect poly 3.85 2.06 4.15 2.36
+rect poly 4.31 0.27 4.44 1.95
+rect poly 4.34 1.65 4.64 1.95
 
 # ============================================================================
 # Contacts
 # ============================================================================
-foreach x {0 0.51 1.08 1.65 2.16 2.67 3.24 3.75 4.57} {
+foreach x {0 0.54 1.11 1.68 2.22 2.73 3.30} {
     dcont ndc $x 0.36
 }
-foreach x {0.51 1.08 1.65 2.67 3.24} {
+foreach x {3.81 4.63} {
+    dcont ndc $x 0.45
+}
+foreach x {0.07 1.11 2.15 2.73 3.30} {
     dcont pdc $x 1.65
 }
 rect pc 0.06 0.87 0.22 1.03
-rect pc 1.94 0.87 2.10 1.03
-rect pc 0.77 0.87 0.93 1.03
-rect pc 1.23 1.26 1.39 1.42
-rect pc 2.77 1.35 2.93 1.51
-rect pc 3.86 2.13 4.02 2.29
-rect pc 4.35 1.72 4.51 1.88
+rect pc 2.00 0.87 2.16 1.03
+rect pc 0.50 2.13 0.66 2.29
+rect pc 1.22 1.26 1.38 1.42
+rect pc 2.83 1.35 2.99 1.51
+rect pc 3.92 2.13 4.08 2.29
+rect pc 4.41 1.72 4.57 1.88
 
 # ============================================================================
 # Metal1
@@ -133,26 +145,29 @@ rect pc 4.35 1.72 4.51 1.88
 absrect m1 0 -0.16 $width 0.16
 absrect m1 0 [expr {$height - 0.16}] $width [expr {$height + 0.16}]
 
-# storage nodes, q column and qb column with their gate tracks
-rect m1 0.43 0.38 0.59 1.93
-rect m1 1.57 0.38 1.73 1.93
-rect m1 0.77 0.87 1.73 1.03
-rect m1 0.77 0.82 0.93 1.08
-rect m1 0.43 1.26 1.39 1.42
-rect m1 1.23 1.21 1.39 1.47
+# q: column, pull-up drain, track to the q gate
+rect m1 0.46 0.38 0.62 1.88
+rect m1 -0.06 1.72 0.62 1.88
+rect m1 0.46 1.26 1.38 1.42
+rect m1 1.22 1.21 1.38 1.47
+
+# qb: column, pull-up drain, track to the qb gate over the pull-ups
+rect m1 1.60 0.38 1.76 2.29
+rect m1 1.60 1.72 2.28 1.88
+rect m1 0.45 2.13 1.76 2.29
 
 # qb to the read-buffer gate
-rect m1 1.57 1.35 2.98 1.51
+rect m1 1.60 1.35 3.04 1.51
 
 # qbb from both drains to the stack gate
-rect m1 3.16 0.38 3.32 1.93
-rect m1 3.16 1.72 4.56 1.88
+rect m1 3.22 0.38 3.38 1.93
+rect m1 3.22 1.72 4.62 1.88
 
 # supply taps of the cell
-rect m1 1.00 0.00 1.16 0.64
-rect m1 2.59 0.00 2.75 0.64
-rect m1 2.54 1.72 2.80 1.88
-rect m1 2.59 1.72 2.75 [expr {$height}]
+rect m1 1.03 0.00 1.19 0.64
+rect m1 2.65 0.00 2.81 0.64
+rect m1 2.60 1.72 2.86 1.88
+rect m1 2.65 1.72 2.81 [expr {$height}]
 
 # ============================================================================
 # Vias and the row and column lines
@@ -164,46 +179,46 @@ absrect m2 0 2.11 $width 2.31
 # wwl, both access gates
 rect m1 -0.14 0.80 0.25 1.10
 rect v1  0.04 0.85 0.24 1.05
-rect m1  1.91 0.80 2.30 1.10
-rect v1  1.92 0.85 2.12 1.05
+rect m1  1.97 0.80 2.36 1.10
+rect v1  1.98 0.85 2.18 1.05
 
 # rwl
-rect m1 3.69 2.10 4.11 2.32
-rect v1 3.84 2.11 4.04 2.31
+rect m1 3.75 2.10 4.17 2.32
+rect v1 3.90 2.11 4.10 2.31
 
-# The row supply and the foot run on metal4, clear of the metal2 row lines
-# and of each other, to keep the row supply light for the 50 ns write with
-# the header off.
+# The row supply and the foot run on metal4. The row supply sits at the top
+# of the cell, as far from the wwl line as the row allows, since every fF
+# that wwl couples into the floated supply lifts it when the write starts.
 absrect m4 0 0.41 $width 0.61
-absrect m4 0 1.70 $width 1.90
+absrect m4 0 2.34 $width 2.54
 
-# foot, stacked on its contact
-rect m1 4.40 0.34 4.74 0.62
-rect m2 4.42 0.11 4.72 0.61
-rect m3 4.42 0.11 4.72 0.61
-rect v1 4.47 0.41 4.67 0.61
-rect v2 4.47 0.41 4.67 0.61
-rect v3 4.47 0.41 4.67 0.61
+# foot, stacked just below its contact
+rect m1 4.46 0.34 4.80 0.73
+rect m2 4.48 0.11 4.78 0.61
+rect m3 4.48 0.11 4.78 0.61
+rect v1 4.53 0.41 4.73 0.61
+rect v2 4.53 0.41 4.73 0.61
+rect v3 4.53 0.41 4.73 0.61
 
-# vvdd, source of both pull-ups
-rect m1 0.97 1.65 1.19 2.07
-rect m2 0.70 1.70 1.46 1.90
-rect m3 0.70 1.70 1.46 1.90
-rect v1 0.98 1.70 1.18 1.90
-rect v2 0.98 1.70 1.18 1.90
-rect v3 0.98 1.70 1.18 1.90
+# vvdd, source of both pull-ups, up to metal4 over the rwl line
+rect m1 0.95 1.65 1.27 1.95
+rect m2 0.73 1.70 1.49 1.90
+rect m3 1.01 1.65 1.21 2.59
+rect v1 1.01 1.70 1.21 1.90
+rect v2 1.01 1.70 1.21 1.90
+rect v3 1.01 2.34 1.21 2.54
 
 # column lines on metal3
 # First-metal pads are grown to the minimum area. The wbl line is set off
 # its contact, away from the wbl line of the mirrored neighbour column.
 rect m1 -0.15 0.34 0.18 0.62
-rect m1  1.98 0.34 2.31 0.62
-rect m1  3.57 0.34 3.93 0.62
+rect m1  2.04 0.34 2.37 0.62
+rect m1  3.63 0.34 3.99 0.73
 rect m2 -0.15 0.34 0.39 0.64
 rect v1 -0.10 0.41 0.10 0.61
 rect v2  0.14 0.41 0.34 0.61
 rect m3  0.14 0.00 0.34 $height
-foreach x {2.16 3.75} {
+foreach x {2.22 3.81} {
     rect m2 [expr {$x - 0.15}] 0.11 [expr {$x + 0.15}] 0.61
     rect v1 [expr {$x - 0.10}] 0.41 [expr {$x + 0.10}] 0.61
     rect v2 [expr {$x - 0.10}] 0.41 [expr {$x + 0.10}] 0.61
@@ -215,12 +230,12 @@ foreach x {2.16 3.75} {
 # ============================================================================
 set ports {
     wbl   m3 0.24 1.40
-    wblb  m3 2.16 1.40
+    wblb  m3 2.22 1.40
     wwl   m2 2.60 0.95
-    rbl   m3 3.75 1.40
+    rbl   m3 3.81 1.40
     rwl   m2 2.60 2.21
     foot  m4 2.60 0.51
-    vvdd  m4 2.60 1.80
+    vvdd  m4 2.60 2.44
     vdda  m1 1.60 2.70
     vss   m1 1.60 0.00
 }

@@ -22,8 +22,8 @@ set pitch_x [expr {round($width * 100)}]
 set pitch_y [expr {round($height * 100)}]
 
 # port positions inside the cell, um
-set column_x {wbl 0.50 wblb 2.42 rbl 4.01}
-set row_y    {wwl {m2 0.95} rwl {m2 2.21} foot {m4 0.51} vvdd {m4 1.80}}
+set column_x {wbl 0.50 wblb 2.48 rbl 4.07}
+set row_y    {wwl {m2 0.95} rwl {m2 2.21} foot {m4 0.51} vvdd {m4 2.44}}
 
 # ============================================================================
 # Placement
