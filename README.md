@@ -57,7 +57,7 @@ The rows that are not met, and the parts that are not built yet (the March C- co
 
 ## 4. Tools
 
-The project needs ngspice, Tcl 8.6 with tcltest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the machine and is not part of this project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+The project needs ngspice, Magic, Netgen, Tcl 8.6 with tcltest, Python 3 with the klayout module (for the layout pictures), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the machine and is not part of this project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 
 ## 5. Setup and use
 
