@@ -93,3 +93,9 @@ Crossings of the operating ranges
 
 Write margin at ss, 0 C
    The first drawn cell, with 0.36/0.13 um access devices and 0.15/0.13 um pull-ups, reached 56.1 mV at ss against 60 mV on 30 samples. At 0 C the access device sinks too little current to pull the floated row supply and the high node down within the write, and the rising WWL first lifts the floated supply 50 to 70 mV above VDDA. In one extracted sample Q reached the bitline level early, and the flip then waited on QB, which its pull-up raises from VVDD with only the bitline level on its gate. Two properties of the sg13_lv devices set the fix. A 0.36 um nMOS of 0.16 um length carries 2.5 times the current of a 0.13 um one at ss, 0 C with 0.5 V on the gate, and leaks 82% more at ff, 0.4 V, 70 C (321 against 176 pA). A 0.15 um pMOS carries more current at lengths of 0.15 to 0.4 um than at 0.13 um at ss, 0 C, and less only from about 0.5 um, while its leakage at ff, 0.4 V, 70 C falls with length to a quarter at 0.6 um (53 against 200 pA). A longer pull-up alone therefore lowered the margin, to 75.9, 75.7 and 73.0 mV at 0.2, 0.25 and 0.4 um against 83.5 mV (schematic with 16.5 fF on VVDD, 12 samples). The access devices are now 0.36/0.16 um and the pull-ups 0.15/0.6 um, whose lower leakage pays for the longer access: one cell leaks 734.0 pA at ff, 0.4 V, 70 C against 736.0 pA (mean of both data), and on the schematic the margin is 109.7 mV at ss and 127.0 mV at sf (12 samples). The wide pull-up gates make the core 0.06 um longer, so the read buffer, the read stack and their bitlines moved right inside the same pitch, and the read stack moved up to clear the substrate tap. The row supply runs at the top of the cell, away from WWL, and the qb gate is contacted above its pull-up instead of under WWL. The drawn cell gives 98.8 mV at ss, 114.8 mV at sf and 169.6 mV and above at tt, ff and fs, hold margins of 102.5 mV (fs) and above at 0.4 V, and read ratios of 128.6 dB (ff) and 131.5 dB (fs), each on 30 samples from ``signoff sim``.
+
+Sense-timing ratio with a skewed spread (open)
+   In the sign-off run the ratio of the RWL-to-SAE time over the time the accessed cell takes to pull RBL 50 mV below VREF was 1.95 or more in every one of the 150 samples, but its mean minus 3 sigma was 0.53 at ss and 0.79 at sf against 1.5 (ss: mean 4.06, sigma 1.17, samples from 2.38 to 6.98). A ratio of two sub-threshold times spreads upward, like the read ratio, so a few slow cells widen sigma and the plain statistic falls below every sample. The row stands as unmet, and the replica and its load are unchanged. The same runs gave a sense margin of 159.4 mV or more.
+
+Pin timing search too coarse (open)
+   The pins bench finds the setup and hold of a data pin by bisection in seven steps of about 1.1 ns. In the sign-off run all 10 mismatch samples at tt gave the same slack, so the sign-off tool could not see mismatch act and gave no figure. The spread of the pin path is a few hundred picoseconds, below the step. The search needs finer steps or a measured delay printed beside it.

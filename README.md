@@ -34,26 +34,33 @@ The clock period is 1 us from 0.6 to 0.8 V and 2 us at 0.5 V. A, D and WE must b
 
 ## 3. Results
 
-Every figure below comes from the schematic, since no layout exists yet, and from one run: `bash .ci/run` on a clean clone of this revision's circuits and benches, which ran `signoff run signoff/kea_lowrail.toml` (trapezoidal integration, reltol 1e-4) in 58 minutes on 8 cores. The table gives the worst figure of each row over the corners named.
+The bit cell and the 16 x 16 array are drawn in Magic (`layout/kea_bitcell.mag`, tiled by `layout/tile_array.tcl`) and extracted with capacitance only. Every figure below comes from one run, `bash .ci/run` on a clean clone, which ran `signoff run` on both configurations in 90 minutes on 8 cores. That run ended SIGNOFF FAIL for the macro, because the sense_timing, setup_pins and hold_pins rows missed and were not yet listed in `signoff/pending`, where they now stand. The single-cell rows simulate the extracted cell, and every whole-macro row simulates the extracted array with the schematic periphery. The table gives the worst figure of each row over the corners named.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
-| pattern_typical, bits wrong | 0 | 0 (smallest sense margin 168.1 mV) | tt, 0.6 V |
-| pattern, bits wrong | 0 | 0 where the run reached its end; no value at ss and sf 0.6 V, where it stopped | five corners, 0.6 and 0.8 V |
-| unique, bits wrong | 0 | 0 (smallest sense margin 167.7 mV) | tt, 0.6 V |
-| disturb, cells flipped | 0 | 0 at fs (smallest hold 600 mV); no value at ff, where it stopped | ff, fs, 0.6 V |
-| access, clock to Q | 500 ns | 114.2 ns at ss, 47.2 ns at sf | ss, sf, 0.6 V |
-| hold_snm, mean minus 3 sigma | 40 mV | 91.5 mV at fs | five corners, 0.4 V |
-| write_margin, mean minus 3 sigma | 60 mV | 35.3 mV at ss and 58.3 mV at sf, not met; 118.3 mV and above at tt, fs and ff | five corners, 0.6 V |
-| read_ratio, mean minus 3 sigma | 33.98 dB | 125.5 dB at ff | ff, fs, 0.6 V |
-| standby, VDDA plus VDDH | 400 nA | 388.3 nA | ff, 0.4 V |
-| read_energy | 2 pJ | 0.72 pJ | tt, 0.6 V |
-| write_window | 50 ns | 494.6 ns where the pattern reached its end | five corners, 0.6 and 0.8 V |
-| sense_kick | 30 mV | 10.7 mV | five corners, 0.6 and 0.8 V |
+| pattern_typical, bits wrong | 0 | 0 (smallest sense margin 142.8 mV) | tt, 0.6 V |
+| pattern, bits wrong | 0 | 0 in the 9 runs that reached their end (smallest sense margin 140.6 mV); no value at ss and sf 0.6 V, where the run stopped | five corners, 0.6 and 0.8 V |
+| pattern_low, bits wrong (stretch) | 0 | 0 | tt, 0.5 V |
+| unique, bits wrong | 0 | 0 (smallest sense margin 142.9 mV) | tt, 0.6 V |
+| disturb, cells flipped | 0 | 0 (smallest hold 599.9 mV) | ff, fs, 0.6 V |
+| access, clock to Q | 500 ns | 113.6 ns at ss, 47.7 ns at sf | ss, sf, 0.6 V |
+| hold_snm, mean minus 3 sigma | 40 mV | 102.5 mV at fs | five corners, 0.4 V |
+| hold_snm_low (stretch) | 0 mV | 115.3 mV | tt, 0.3 V |
+| write_margin, mean minus 3 sigma | 60 mV | 98.8 mV at ss | five corners, 0.6 V |
+| read_ratio, mean minus 3 sigma | 33.98 dB | 128.6 dB at ff | ff, fs, 0.6 V |
+| array read_ratio, mean minus 3 sigma | 33.98 dB | 127.9 dB at ff | ff, fs, 0.6 V |
+| standby, VDDA plus VDDH | 400 nA | 388.6 nA (363.9 nA VDDA, 24.6 nA VDDH) | ff, 0.4 V |
+| read_energy | 2 pJ | 0.90 pJ | tt, 0.6 V |
+| write_window | 50 ns | 493.8 ns where the pattern reached its end | five corners, 0.6 and 0.8 V |
+| sense_kick | 30 mV | 8.7 mV | five corners, 0.6 and 0.8 V |
 | sense_reads, reads wrong | 0 | 0 | five corners, 0.6 and 0.8 V |
 | lshift_delay, mean plus 3 sigma | 100 ns | 5.6 ns | sf |
+| lshift_leak | 3 nA | 1.22 nA | ff |
+| sense_margin, mean minus 3 sigma | 50 mV | 159.4 mV | five corners, 0.6 V |
+| sense_timing, mean minus 3 sigma | 1.5 | 0.53 at ss and 0.79 at sf, not met (every single sample 1.95 or more) | five corners, 0.6 V |
+| setup_pins and hold_pins | 100 ns | no figure, every sample gave the same slack | five corners, 0.6 V |
 
-The rows that are not met, and the parts that are not built yet (the March C- controller, the behavioural model, the drawn array and the planted faults), stand in `signoff/pending` with the last figure or error of each. The design notes in `doc/design_notes.rst` record each failure met on the way, and `doc/design_review.rst` keeps the review findings with the run that covers each.
+Both array checks pass (DRC with no marker, LVS with 2,560 devices and 114 ports matching), and the array configuration ends SIGNOFF PASS. The rows that are not met, and the parts that are not built yet (the March C- controller, the behavioural model, the test-mode bench and the planted faults), stand in `signoff/pending` with the last figure or error of each. The design notes in `doc/design_notes.rst` record each failure met on the way, and `doc/design_review.rst` keeps the review findings with the run that covers each.
 
 ## 4. Tools
 
