@@ -98,4 +98,4 @@ Sense-timing ratio with a skewed spread (open)
    In the sign-off run the ratio of the RWL-to-SAE time over the time the accessed cell takes to pull RBL 50 mV below VREF was 1.95 or more in every one of the 150 samples, but its mean minus 3 sigma was 0.53 at ss and 0.79 at sf against 1.5 (ss: mean 4.06, sigma 1.17, samples from 2.38 to 6.98). A ratio of two sub-threshold times spreads upward, like the read ratio, so a few slow cells widen sigma and the plain statistic falls below every sample. The row stands as unmet, and the replica and its load are unchanged. The same runs gave a sense margin of 159.4 mV or more.
 
 Pin timing search too coarse (open)
-   The pins bench finds the setup and hold of a data pin by bisection in seven steps of about 1.1 ns. In the sign-off run all 10 mismatch samples at tt gave the same slack, so the sign-off tool could not see mismatch act and gave no figure. The spread of the pin path is a few hundred picoseconds, below the step. The search needs finer steps or a measured delay printed beside it.
+   The pins bench finds the setup and hold of a data pin by bisection in seven steps of about 1.1 ns. In the sign-off run all 10 mismatch samples at tt gave the same slack, so the sign-off tool could not see mismatch act and gave no figure. Any spread smaller than the step is hidden. The search needs finer steps or a measured delay printed beside it.
