@@ -40,7 +40,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - CPU time of the 64-cycle pattern
      - serious
      - Short periphery, KLU solver, 20 ns maximum step, long runs first in the limits file
-     - wall time of each pattern run in the sign-off run, recorded in the design notes (26 to 32 minutes, over the 15-minute budget)
+     - analysis time of each pattern run, printed in its log; on the extracted array 1,776 to 2,169 s a run, over the 15-minute budget, and the whole sign-off run took 90 minutes (open, ``cpu_budget`` in ``signoff/pending``)
    * - R7
      - A weakened read path moved model and transistors alike
      - serious
@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Whole-macro pattern stopped with 'timestep too small' a few nanoseconds after a falling clock edge, at every corner under reltol 1e-3 and at sf under 1e-4
      - serious
      - Clock distribution and registers mended at the cause (see the design notes)
-     - pattern at every corner; ``read_check.tcl`` fails a run whose table ends before its stop time and prints the end time
+     - pattern at every corner; ``read_check.tcl`` fails a run whose table ends before its stop time and prints the end time; on the extracted array 9 of 10 pattern runs and every other whole-macro run reached their end, and ss and sf at 0.6 V still stop (open, see the design notes)
    * - R14
      - StrongARM input pair kicked RBL and VREF by 0.11 to 0.17 V when SAE rose, on a 0.15 V margin
      - serious
