@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Whole-macro pattern stopped with 'timestep too small' a few nanoseconds after a falling clock edge, at every corner under reltol 1e-3 and at sf under 1e-4
      - serious
      - Clock distribution and registers mended at the cause (see the design notes)
-     - pattern at every corner; ``read_check.tcl`` fails a run whose table ends before its stop time and prints the end time; on the extracted array 9 of 10 pattern runs and every other whole-macro run reached their end, and ss and sf at 0.6 V still stop (open, see the design notes)
+     - pattern at every corner; ``read_check.tcl`` fails a run whose table ends before its stop time and prints the end time; on the extracted array 8 of the 10 pattern runs and every other whole-macro run reached their end, and ss and sf at 0.6 V still stop (open, see the design notes)
    * - R14
      - StrongARM input pair kicked RBL and VREF by 0.11 to 0.17 V when SAE rose, on a 0.15 V margin
      - serious

@@ -39,7 +39,7 @@ The bit cell and the 16 x 16 array are drawn in Magic (`layout/kea_bitcell.mag`,
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
 | pattern_typical, bits wrong | 0 | 0 (smallest sense margin 142.8 mV) | tt, 0.6 V |
-| pattern, bits wrong | 0 | 0 in the 9 runs that reached their end (smallest sense margin 140.6 mV); no value at ss and sf 0.6 V, where the run stopped | five corners, 0.6 and 0.8 V |
+| pattern, bits wrong | 0 | 0 in the 8 runs that reached their end (smallest sense margin 140.6 mV); no value at ss and sf 0.6 V, where the run stopped | five corners, 0.6 and 0.8 V |
 | pattern_low, bits wrong (stretch) | 0 | 0 | tt, 0.5 V |
 | unique, bits wrong | 0 | 0 (smallest sense margin 142.9 mV) | tt, 0.6 V |
 | disturb, cells flipped | 0 | 0 (smallest hold 599.9 mV) | ff, fs, 0.6 V |
