@@ -53,6 +53,8 @@ Stops on the extracted array
 
    Trapezoidal integration also stopped access at sf, 0.6 V (1.502 us, in the first write), and gear stopped it at ss (1.507 us), so neither method alone runs every bench. The access, unique, disturb and standby decks now set ``chgtol=1e-15``. With it, access ran through at ss (113.4 ns, 659 s of CPU against 329 s without) and at sf (47.6 ns, 582 s), disturb at ff and fs (no cell flipped, 734 s at ff), and standby at ff (389.1 nA, 364.4 nA from VDDA and 24.6 nA from VDDH). The unique deck took more than 30 minutes at tt with it, so its time-out was raised to 60 minutes. The pattern keeps the default charge tolerance, because twice its cost does not fit the CI budget, and stands pending where it stops. These figures come from ``signoff sim`` at one corner on the extracted array.
 
+   In the sign-off run with the longer access and pull-up devices of the cell (see the write-margin entry), the pattern at ff, 0.8 V ran to its end, and it stopped at ss, 0.6 V (8.005 us, the same instant as on the schematic array, so the cause lies in the periphery) and at sf, 0.6 V (52.53 us). Every other whole-macro run reached its end.
+
 Pattern run time over its budget
    In the clean-clone sign-off run (8 runs side by side on 8 cores, trapezoidal integration, reltol 1e-4, 100 ns step ceiling) a whole 64-cycle pattern took 26 to 32 minutes from deck to log: tt 28 and 29, ff 27 and 28, fs 27 and 26, sf 30 (0.8 V) and ss 32 (0.8 V) minutes at 0.6 and 0.8 V. That is about twice the 15-minute budget. The clock repair took 126 devices out of the registers, and the wider step ceiling saved about 10% of the Newton iterations (5,663 against 6,175 for a 6-cycle cut at tt), but device evaluation of about 4,500 PSP instances still sets the cost of every timepoint. The whole sign-off run took 58 minutes.
 
