@@ -6,6 +6,10 @@ kea_lowrail setup and hold of the input path at the pins
 .param ts1=100n ts0=100n th1=100n th0=100n
 .param tclk=150n
 
+* Trials near the capture boundary leave a register close to metastable, and
+* with the default charge tolerance one such trial stopped at the clock edge.
+.option chgtol=1e-15
+
 * ============================================================================
 * Supplies and pins
 * ============================================================================
@@ -87,7 +91,8 @@ xrd17 0 ck ckb qd17 qbd17 vdda 0 kea_dff
 * Bisection
 * ============================================================================
 * The four searches run side by side, one register each, so every trial is
-* one transient. Offsets run from -40 ns to 100 ns in seven steps (1.1 ns).
+* one transient. Offsets run from -40 ns to 100 ns in 14 steps, which ends
+* within 8.5 ps, well inside the spread that mismatch gives a register.
 .control
 save v(vdda) v(qs1) v(qs0) v(qh1) v(qh0)
 set stopped_v = 0
@@ -104,7 +109,7 @@ set oks0_v = 0
 set okh1_v = 0
 set okh0_v = 0
 
-repeat 7
+repeat 14
   let mids1 = ($los1_v + $his1_v)/2
   let mids0 = ($los0_v + $his0_v)/2
   let midh1 = ($loh1_v + $hih1_v)/2

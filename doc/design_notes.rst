@@ -60,6 +60,11 @@ Pattern run time over its budget
 
    An 8-cycle cut of the pattern at tt, 0.6 V (schematic, plain ngspice) took 306 s, of which about 100 s went to the operating point, with 1,177 accepted and 304 rejected timepoints and 4.8 Newton iterations a timepoint. Gear at reltol 3e-4 took 245 s against 271 s for the transient part, trapezoidal integration at 3e-4 stopped at 3.5 us, and both methods at 1e-3 stopped at 0.512 us, as the header of the first write turned off. A 1.2 kOhm poly resistor in series with the VREF capacitor changed neither the stops nor the cost (277 s), and a shunt capacitor on every node (``cshunt``) left the operating point singular. The whole pattern at tt, 0.6 V on the extracted array with ``chgtol=1e-15`` ran to its end with no bit wrong (smallest sense margin 143.9 mV) in 3,858 s of analysis time and 28,086 timepoints, against about 28 minutes with the default charge tolerance, so the pattern keeps the default.
 
+Register keepers with floating middle nodes (open)
+   The pattern at ss, 0.6 V on the extracted array stopped at 8.005 us, 5.2 ns after a falling edge at which all four address bits and all 16 data bits changed. All node voltages saved from 7.95 us to the stop showed the master outputs of the 11 registers whose input fell rising from 0.08 to 0.50 V in the last accepted step, while the middle node of each master keeper (between the pMOS gated by the master output and the pMOS gated by CKB) floated up to 0.67 V, above VDDA, and the middle nodes of the slave keepers sat at 0.44 to 0.72 V. A clocked keeper inverter leaves its middle node floating whenever both of its devices are off, and the gate coupling of the switching master output drives it past the rail. Saved node voltages of the stop at sf, 0.6 V (52.53 us, during a read) showed the same in the decoder NANDs (stack nodes at -0.15 to -0.21 V) and the row-driver NANDs (-0.08 V), with trapezoidal ringing of 0.4 mV on R1 and R2.
+
+   Both keepers were then built as an inverter and a transmission gate, as in the usual static register, which leaves no node of the register floating at the same 16 devices. The deck of the ss stop then ran past 8.005 us to its end at 8.012 us, with 6,087 Newton iterations against 14,634 up to the stop. With that register the whole pattern stopped elsewhere instead: at ss, 0.6 V at 16.713 us (213 ns into the first read, after one 108 ns step), at sf, 0.6 V at 30.598 us, and at tt, 0.5 V at 5.005 us (4.6 ns after a rising edge in a write), where the present register runs through. With ``chgtol=1e-15`` the ss run stopped at 17.697 us. One trial of the pins bench at tt stopped at the clock edge as well. The tt, 0.5 V stop stayed with the old replica load, and with the old register the same deck ran past it to 6.2 us, where it was cut, so it follows the register. The register keeps its clocked keepers, and the pattern at ss and sf, 0.6 V stays pending. These runs were made with ``signoff sim`` at one corner, or with plain ngspice on its decks, on the extracted array.
+
 Crossings of the operating ranges
    Each block's shortest bench was run once outside CI at the crossings that the operating ranges allow, on the schematic with gear integration. No block stopped working there. The figures are given in the table below, each as the block's bench prints it, with the row's statistic where the row has samples.
 
@@ -97,7 +102,38 @@ Write margin at ss, 0 C
    The first drawn cell, with 0.36/0.13 um access devices and 0.15/0.13 um pull-ups, reached 56.1 mV at ss against 60 mV on 30 samples. At 0 C the access device sinks too little current to pull the floated row supply and the high node down within the write, and the rising WWL first lifts the floated supply 50 to 70 mV above VDDA. In one extracted sample Q reached the bitline level early, and the flip then waited on QB, which its pull-up raises from VVDD with only the bitline level on its gate. Two properties of the sg13_lv devices set the fix. A 0.36 um nMOS of 0.16 um length carries 2.5 times the current of a 0.13 um one at ss, 0 C with 0.5 V on the gate, and leaks 82% more at ff, 0.4 V, 70 C (321 against 176 pA). A 0.15 um pMOS carries more current at lengths of 0.15 to 0.4 um than at 0.13 um at ss, 0 C, and less only from about 0.5 um, while its leakage at ff, 0.4 V, 70 C falls with length to a quarter at 0.6 um (53 against 200 pA). A longer pull-up alone therefore lowered the margin, to 75.9, 75.7 and 73.0 mV at 0.2, 0.25 and 0.4 um against 83.5 mV (schematic with 16.5 fF on VVDD, 12 samples). The access devices are now 0.36/0.16 um and the pull-ups 0.15/0.6 um, whose lower leakage pays for the longer access: one cell leaks 734.0 pA at ff, 0.4 V, 70 C against 736.0 pA (mean of both data), and on the schematic the margin is 109.7 mV at ss and 127.0 mV at sf (12 samples). The wide pull-up gates make the core 0.06 um longer, so the read buffer, the read stack and their bitlines moved right inside the same pitch, and the read stack moved up to clear the substrate tap. The row supply runs at the top of the cell, away from WWL, and the qb gate is contacted above its pull-up instead of under WWL. The drawn cell gives 98.8 mV at ss, 114.8 mV at sf and 169.6 mV and above at tt, ff and fs, hold margins of 102.5 mV (fs) and above at 0.4 V, and read ratios of 128.6 dB (ff) and 131.5 dB (fs), each on 30 samples from ``signoff sim``.
 
 Sense-timing ratio with a skewed spread (open)
-   In the sign-off run the ratio of the RWL-to-SAE time over the time the accessed cell takes to pull RBL 50 mV below VREF was 1.95 or more in every one of the 150 samples, but its mean minus 3 sigma was 0.53 at ss and 0.79 at sf against 1.5 (ss: mean 4.06, sigma 1.17, samples from 2.38 to 6.98). A ratio of two sub-threshold times spreads upward, like the read ratio, so a few slow cells widen sigma and the plain statistic falls below every sample. The row stands as unmet, and the replica and its load are unchanged. The same runs gave a sense margin of 159.4 mV or more.
+   In the sign-off run the ratio of the RWL-to-SAE time over the time the accessed cell takes to pull RBL 50 mV below VREF was 1.95 or more in every one of the 150 samples, but its mean minus 3 sigma was 0.53 at ss and 0.79 at sf against 1.5 (ss: mean 4.06, sigma 1.17, samples from 2.38 to 6.98). A cell's read current spreads log-normally under mismatch, so the ratio spreads upward with a coefficient of variation near 0.3, and mean minus 3 sigma is then only about a tenth of the mean. Scaling the replica's delay scales mean and sigma together, so the figure grows only in proportion to the SAE delay, which the 500 ns read window bounds. Three attempts were made at ss, 0.6 V, each on 30 samples of replica and cell mismatch (``signoff sim`` of the sense-margin bench, extracted cell, schematic periphery):
 
-Pin timing search too coarse (open)
-   The pins bench finds the setup and hold of a data pin by bisection in seven steps of about 1.1 ns. In the sign-off run all 10 mismatch samples at tt gave the same slack, so the sign-off tool could not see mismatch act and gave no figure. Any spread smaller than the step is hidden. The search needs finer steps or a measured delay printed beside it.
+   .. list-table::
+      :header-rows: 1
+
+      * - Replica
+        - Mean
+        - Sigma
+        - Mean minus 3 sigma
+        - CLK to SAE, mean and largest (ns)
+      * - 4 stacks a row, 8.5 um MIM load (sign-off run)
+        - 4.06
+        - 1.17
+        - 0.53
+        - 96.6 and 117.4
+      * - 4 stacks a row, 16.2 um MIM load
+        - 9.39
+        - 2.80
+        - 0.85
+        - 172.5 and 206.6
+      * - 4 stacks a row, 24 um MIM load
+        - 17.54
+        - 5.40
+        - 1.35
+        - 288.3 and 342.5
+      * - 3 stacks a row, 24 um MIM load
+        - 22.01
+        - 7.03
+        - 0.92
+        - 347.3 and 408.4
+
+   With three stacks the replica's own spread added to the cell's, so the figure fell although the mean rose. The 24 um load met the row at tt (5.28), ff (5.30) and sf (2.86) on the same bench, with the weakest of the 30 cells at ss still given 9.9 times its development time before SAE, but it tripled access at ss, 0.6 V (302.1 ns against 113.6 ns) and raised the read energy at tt from 0.90 to 1.20 pJ (both with the trial register of the entry above). In the whole macro on the extracted array it also made runs stop that had reached their end with the 8.5 um load: the pattern at tt, 0.6 V at 16.548 us, unique at 18.551 us and access at ss, 0.6 V at 3.675 us (``signoff sim`` at one corner, 'timestep too small'). The 24 um runs of the sense-margin bench had its read extended from 280 to 480 ns after the clock edge, since SAE came later than the bench allowed. The replica therefore keeps its 8.5 um load, and the row stands as unmet at ss and sf.
+
+Pin timing search too coarse
+   The pins bench finds the setup and hold of a data pin by bisection. With seven steps of about 1.1 ns, all 10 mismatch samples at tt gave the same slack in the sign-off run, so the sign-off tool could not see mismatch act and gave no figure. The search now takes 14 steps and ends within 8.5 ps. Trials so close to the capture boundary leave a register near its metastable point, and with the trial register one of them stopped at the clock edge, so the bench sets ``chgtol=1e-15``. On 10 samples a corner the setup then ranged from 0.76 ns (ff) to 5.40 ns (ss) and the hold from -2.03 to 0.08 ns, and the slacks, mean minus 3 sigma, were 493.9 ns (setup, ss) and 499.9 ns (hold, ff and ss) or more (``signoff sim`` at each corner, schematic blocks).
