@@ -58,6 +58,8 @@ Stops on the extracted array
 Pattern run time over its budget
    In the clean-clone sign-off run (8 runs side by side on 8 cores, trapezoidal integration, reltol 1e-4, 100 ns step ceiling) a whole 64-cycle pattern took 26 to 32 minutes from deck to log: tt 28 and 29, ff 27 and 28, fs 27 and 26, sf 30 (0.8 V) and ss 32 (0.8 V) minutes at 0.6 and 0.8 V. That is about twice the 15-minute budget. The clock repair took 126 devices out of the registers, and the wider step ceiling saved about 10% of the Newton iterations (5,663 against 6,175 for a 6-cycle cut at tt), but device evaluation of about 4,500 PSP instances still sets the cost of every timepoint. The whole sign-off run took 58 minutes.
 
+   In the clean-clone sign-off run of commit 9b5a0d1 (72 minutes on 8 cores) the pattern runs that reached their end took 1,474 to 1,895 s of analysis time each (tt, 0.6 V 1,581 s with 11,534 timepoints), unique 1,728 s, access 533 and 488 s, and disturb 602 and 654 s, still above the 15-minute budget for a pattern run and the 60-minute CI budget.
+
    An 8-cycle cut of the pattern at tt, 0.6 V (schematic, plain ngspice) took 306 s, of which about 100 s went to the operating point, with 1,177 accepted and 304 rejected timepoints and 4.8 Newton iterations a timepoint. Gear at reltol 3e-4 took 245 s against 271 s for the transient part, trapezoidal integration at 3e-4 stopped at 3.5 us, and both methods at 1e-3 stopped at 0.512 us, as the header of the first write turned off. A 1.2 kOhm poly resistor in series with the VREF capacitor changed neither the stops nor the cost (277 s), and a shunt capacitor on every node (``cshunt``) left the operating point singular. The whole pattern at tt, 0.6 V on the extracted array with ``chgtol=1e-15`` ran to its end with no bit wrong (smallest sense margin 143.9 mV) in 3,858 s of analysis time and 28,086 timepoints, against about 28 minutes with the default charge tolerance, so the pattern keeps the default.
 
 Register keepers with floating middle nodes (open)

@@ -34,7 +34,7 @@ The clock period is 1 us from 0.6 to 0.8 V and 2 us at 0.5 V. A, D and WE must b
 
 ## 3. Results
 
-The bit cell and the 16 x 16 array are drawn in Magic (`layout/kea_bitcell.mag`, tiled by `layout/tile_array.tcl`) and extracted with capacitance only. Every figure below comes from one run, `bash .ci/run` on a clean clone, which ran `signoff run` on both configurations in 90 minutes on 8 cores. That run ended SIGNOFF FAIL for the macro, because the sense_timing, setup_pins and hold_pins rows missed and were not yet listed in `signoff/pending`, where they now stand. The single-cell rows simulate the extracted cell, and every whole-macro row simulates the extracted array with the schematic periphery. The table gives the worst figure of each row over the corners named.
+The bit cell and the 16 x 16 array are drawn in Magic (`layout/kea_bitcell.mag`, tiled by `layout/tile_array.tcl`) and extracted with capacitance only. Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 9b5a0d1 with an empty HOME, which ran `signoff run` on both configurations in 72 minutes on 8 cores and ended SIGNOFF PASS for the array and SIGNOFF OPEN for the macro. The single-cell rows simulate the extracted cell, and every whole-macro row simulates the extracted array with the schematic periphery. The table gives the worst figure of each row over the corners named.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
@@ -58,7 +58,8 @@ The bit cell and the 16 x 16 array are drawn in Magic (`layout/kea_bitcell.mag`,
 | lshift_leak | 3 nA | 1.22 nA | ff |
 | sense_margin, mean minus 3 sigma | 50 mV | 159.4 mV | five corners, 0.6 V |
 | sense_timing, mean minus 3 sigma | 1.5 | 0.53 at ss and 0.79 at sf, not met (every single sample 1.95 or more) | five corners, 0.6 V |
-| setup_pins and hold_pins | 100 ns | no figure, every sample gave the same slack | five corners, 0.6 V |
+| setup_pins, mean minus 3 sigma | 100 ns | 493.9 ns at ss | five corners, 0.6 V |
+| hold_pins, mean minus 3 sigma | 100 ns | 499.9 ns at ff | five corners, 0.6 V |
 
 Both array checks pass (DRC with no marker, LVS with 2,560 devices and 114 ports matching), and the array configuration ends SIGNOFF PASS. The rows that are not met, and the parts that are not built yet (the March C- controller, the behavioural model, the test-mode bench and the planted faults), stand in `signoff/pending` with the last figure or error of each. The design notes in `doc/design_notes.rst` record each failure met on the way, and `doc/design_review.rst` keeps the review findings with the run that covers each.
 
