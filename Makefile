@@ -4,7 +4,7 @@
 CONFIG  := signoff/kea_lowrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists benches layout test unit signoff pattern clean
+.PHONY: all netlists benches layout test unit signoff pattern clean march_bench reset_test flow
 
 all: netlists benches layout
 
@@ -17,6 +17,29 @@ benches:
 # array tiled from the drawn bit cell, into build/layout
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tile_array.tcl
+
+# March C- controller in Icarus, compiled afresh on every run
+SIM       := build/sim
+LOGIC     := model/kea_lowrail.sv rtl/kea_march.sv
+IVERILOG  := iverilog -g2012 -Wall -Wno-timescale
+
+march_bench:
+	mkdir -p $(SIM)
+	$(IVERILOG) -s kea_march_tb -o $(SIM)/march_bench.vvp $(LOGIC) tb/kea_march_tb.sv
+	vvp -n $(SIM)/march_bench.vvp > $(SIM)/march_bench.log
+	grep -v '^failures = ' $(SIM)/march_bench.log || true
+	grep '^failures = [0-9][0-9]*$$' $(SIM)/march_bench.log
+
+reset_test:
+	mkdir -p $(SIM)
+	$(IVERILOG) -s kea_reset_tb -o $(SIM)/reset_test.vvp $(LOGIC) tb/kea_reset_tb.sv
+	vvp -n $(SIM)/reset_test.vvp > $(SIM)/reset_test.log
+	grep -v '^unknown_outputs = ' $(SIM)/reset_test.log || true
+	grep '^unknown_outputs = [0-9][0-9]*$$' $(SIM)/reset_test.log
+
+# controller through the stock OpenROAD flow, into build/flow
+flow:
+	$(MAKE) -s -C flow figures
 
 # tcltest suite, then the whole sign-off run
 test: all unit signoff

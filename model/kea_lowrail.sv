@@ -1,0 +1,67 @@
+// ----------------------------------------------------------------------------
+// kea_lowrail.sv   real-number behavioural model of the macro
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+// Every timing and retention figure is a parameter without a default, so
+// each testbench names the values it uses.
+module kea_lowrail #(
+    parameter real T_DECODE,
+    parameter real T_REPLICA,
+    parameter real T_SENSE,
+    parameter real T_SHIFT,
+    parameter real V_RETENTION
+) (
+    input  real         VDDA,
+    input  logic        CLK,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    input  logic        WE,
+    output logic [15:0] Q
+);
+
+    localparam real T_ACCESS = T_DECODE + T_REPLICA + T_SENSE + T_SHIFT;
+
+    logic [15:0] storage [0:15];
+    logic [3:0]  address;
+    logic [15:0] data;
+    logic        write;
+
+    // ========================================================================
+    // Input registers
+    // ========================================================================
+    always @(posedge CLK) begin
+        address <= A;
+        data    <= D;
+        write   <= WE;
+    end
+
+    // ========================================================================
+    // Access
+    // ========================================================================
+    // The row is selected T_DECODE after the edge. A read then waits for the
+    // replica column, the sense amplifiers and the level shifters before Q
+    // moves, and Q holds its word until the next read.
+    always @(posedge CLK) begin : access
+        logic [15:0] word;
+
+        #(T_DECODE);
+        if (write) begin
+            storage[address] = data;
+        end else begin
+            word = storage[address];
+            #(T_REPLICA + T_SENSE + T_SHIFT);
+            Q = word;
+        end
+    end
+
+    // ========================================================================
+    // Retention
+    // ========================================================================
+    // Below the retention voltage every cell may settle either way.
+    always @(VDDA)
+        if (VDDA < V_RETENTION)
+            for (int i = 0; i < 16; i++)
+                storage[i] = 'x;
+
+endmodule
