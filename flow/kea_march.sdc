@@ -8,7 +8,8 @@ current_design kea_march
 # ============================================================================
 set period 1000.0
 create_clock -name clk -period $period [get_ports CLK]
-set_clock_uncertainty 1.0 [get_clocks clk]
+set_clock_uncertainty -setup 1.0 [get_clocks clk]
+set_clock_uncertainty -hold  0.1 [get_clocks clk]
 set_clock_transition 1.0 [get_clocks clk]
 
 # ============================================================================
