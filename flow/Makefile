@@ -4,7 +4,7 @@
 KEA_ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 FLOW_HOME ?= /opt/orfs/flow
 WORK      := $(KEA_ROOT)/build/flow
-SOURCES   := $(KEA_ROOT)/rtl/kea_march.sv $(addprefix $(KEA_ROOT)/flow/,config.mk kea_march.sdc make_tracks.tcl fastroute.tcl)
+SOURCES   := $(KEA_ROOT)/rtl/kea_march.sv $(addprefix $(KEA_ROOT)/flow/,config.mk kea_march.sdc make_tracks.tcl fastroute.tcl derate.tcl)
 
 ORFS = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(KEA_ROOT)/flow/config.mk \
        KEA_ROOT=$(KEA_ROOT) WORK_HOME=$(WORK) NUM_CORES=2

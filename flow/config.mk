@@ -25,5 +25,8 @@ export CTS_BUF_DISTANCE  = 100
 export MAKE_TRACKS   = $(KEA_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(KEA_ROOT)/flow/fastroute.tcl
 
+# the derate at every stage, since the rewritten SDC loses it
+export LAYER_PARASITICS_FILE = $(KEA_ROOT)/flow/derate.tcl
+
 # Decap cells are left out of the fill, which stays clean after detailed routing.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -14,7 +14,7 @@ define_corners slow fast
 read_liberty -corner slow $platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 read_liberty -corner fast $platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 read_db  $results/6_final.odb
-read_sdc $results/6_final.sdc
+read_sdc $::env(KEA_ROOT)/flow/kea_march.sdc
 read_spef -corner slow $results/6_final.spef
 read_spef -corner fast $results/6_final.spef
 set_propagated_clock [all_clocks]

@@ -1,0 +1,135 @@
+kea-lowrail 256-bit sub-threshold SRAM
+======================================
+
+1. Design
+---------
+
+kea-lowrail is a 256-bit static memory of 16 words of 16 bits on IHP SG13G2. The array and its periphery run from VDDA between 0.6 and 0.8 V and hold their data at 0.4 V. The pins, the test multiplexer and the March C- test controller run from VDDH at 1.2 V.
+
+The bit cell has ten transistors. Its read buffer touches the storage nodes only through gates, and a write turns off the supply of the addressed row, so the access devices win without a ratioed fight. A, D and WE are registered at the rising CLK edge in registers on VDDA. A replica column times the sense amplifiers, and level shifters bring Q up to VDDH.
+
+2. Ports
+--------
+
+The pins of the macro are listed in the table below. Digital pins use VDDH levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - every rising edge starts one access
+   * - A[3:0], D[15:0], WE
+     - in
+     - address, write data and write enable, registered at the rising CLK edge
+   * - Q[15:0]
+     - out
+     - read data, held until the next read
+   * - TM
+     - in
+     - test mode, and asynchronous reset of the test controller while low
+   * - START
+     - in
+     - starts the March C- run, and resumes it after each retention pause
+   * - DONE
+     - out
+     - test run complete
+   * - FAIL
+     - out
+     - at least one read mismatched (sticky)
+   * - FAIL_ADDR[3:0]
+     - out
+     - address of the first mismatch
+   * - VREF
+     - in
+     - read reference, VDDA - 0.15 V, decoupled by 1 pF inside the macro
+   * - VDDA
+     - supply
+     - array and periphery, 0.6 to 0.8 V, 0.4 V in retention
+   * - VDDH
+     - supply
+     - pins, test logic and level-shifter outputs, 1.08 to 1.32 V
+   * - VSS
+     - supply
+     - ground
+
+3. Timing
+---------
+
+A, D and WE must be launched on the falling CLK edge. The input registers on VDDA are clocked a few ns behind the CLK pin, so inputs that change at the rising edge can violate their hold time. The timing rules are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Value
+   * - Clock period, minimum
+     - VDDA 0.6 to 0.8 V
+     - 1 us
+   * - Clock period, minimum
+     - VDDA 0.5 V
+     - 2 us
+   * - A, D, WE launch
+     - every mode
+     - falling CLK edge, half a period of setup and of hold
+   * - START and TM change
+     - test mode
+     - 10 to 100 ns after a rising CLK edge
+   * - Q valid
+     - read
+     - before the next rising CLK edge
+
+4. Operating modes
+------------------
+
+4.1 Normal operation
+~~~~~~~~~~~~~~~~~~~~
+
+With TM low the pins drive the array. Every rising CLK edge captures A, D and WE. A write stores D at address A, and a read puts the word at address A on Q, where it stays until the next read. The test controller is held in reset and its clock is gated off, so it draws no switching current.
+
+4.2 Retention
+~~~~~~~~~~~~~
+
+To retain data, the clock is stopped low and VDDA is then lowered to 0.4 V. Before the clock restarts, VDDA must be back within its operating range. The first rising edge after the restart captures whatever A, D and WE carry, so the host must hold WE low for that edge.
+
+4.3 Test mode
+~~~~~~~~~~~~~
+
+With TM high the controller drives A, D and WE through the test multiplexer. It runs March C- over the 16 words with the solid backgrounds 0x0000 and 0xFFFF, as follows:
+
+    up(w0), pause, up(r0,w1), pause, up(r1,w0), down(r0,w1), down(r1,w0), up(r0)
+
+The controller launches each access on a falling CLK edge, the array captures it at the next rising edge, and the read data is compared at the rising edge after that. FAIL is set at the compare of the first mismatching read, and FAIL_ADDR then holds its address. DONE rises at the edge of the last compare, so FAIL and FAIL_ADDR are final once DONE is high. WE is low in reset, in both pauses and after DONE.
+
+A run is started by raising START. The controller samples START at falling edges and acts on a sample at 1 that follows one at 0, so START must return low before the next strobe. Edges are counted as rising CLK edges after the falling edge that samples the strobe, and that edge's access is captured at edge 1. The counts are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - From
+     - Last counted edge
+     - State after it
+   * - up(w0)
+     - first START
+     - 16
+     - first pause, all words 0x0000
+   * - up(r0,w1)
+     - second START
+     - 32
+     - second pause, all words 0xFFFF
+   * - up(r1,w0) to up(r0)
+     - third START
+     - 113
+     - DONE high, FAIL and FAIL_ADDR final
+
+At each pause the controller issues only reads with WE low and compares none of them. The tester stops the clock low after the counted edge, lowers VDDA to 0.4 V, restores it, restarts the clock and strobes START. The first pause retains all zeros and the second all ones, and a word that lost its data is reported by the read that follows in the next element. TM low at any time resets the controller, and a new run then needs a new START.
+
+5. Results
+----------
+
+The figures of the macro come from the sign-off runs of the project's two configurations, which simulate every row of the specification at its corners. The single-cell rows and the whole-macro rows use the extracted array, and the rest of the periphery is simulated from its schematic. The controller's figures come from two Icarus testbenches around the real-number behavioural model (March C- checks and unknown outputs after reset) and from the stock OpenROAD flow for ihp-sg13g2, which reports router markers and the worst setup and hold slack at the slow and fast corners with a 5% derate. The behavioural model's timing parameters will be taken from block simulations at each corner, and its access time will then be compared with the transistors. Each figure will be given here with the run that made it and whether it came from the model, the schematic or the extracted layout.
