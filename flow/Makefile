@@ -6,6 +6,9 @@ FLOW_HOME ?= /opt/orfs/flow
 WORK      := $(KEA_ROOT)/build/flow
 SOURCES   := $(KEA_ROOT)/rtl/kea_march.sv $(addprefix $(KEA_ROOT)/flow/,config.mk kea_march.sdc make_tracks.tcl fastroute.tcl derate.tcl)
 
+# Yosys's abc can hang without a terminal when TMPDIR is a long path.
+export TMPDIR := /tmp
+
 ORFS = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(KEA_ROOT)/flow/config.mk \
        KEA_ROOT=$(KEA_ROOT) WORK_HOME=$(WORK) NUM_CORES=2
 

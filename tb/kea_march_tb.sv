@@ -154,16 +154,14 @@ module kea_march_tb;
         edge_count++;
         #100;
         if (segment > 0) begin
-            if (edge_count <= length[segment] || segment == 3) begin
-                if (edge_count <= length[segment]) begin
-                    if (memory.address !== 4'(ref_address[segment][edge_count])
-                        || memory.write !== ref_write[segment][edge_count]
-                        || (ref_write[segment][edge_count]
-                            && memory.data !== {16{ref_value[segment][edge_count]}}))
-                        sequence_ok = 1'b0;
-                end else if (memory.write !== 1'b0)
-                    quiet_ok = 1'b0;
-            end
+            if (edge_count <= length[segment]) begin
+                if (memory.address !== 4'(ref_address[segment][edge_count])
+                    || memory.write !== ref_write[segment][edge_count]
+                    || (ref_write[segment][edge_count]
+                        && memory.data !== {16{ref_value[segment][edge_count]}}))
+                    sequence_ok = 1'b0;
+            end else if (memory.write !== 1'b0)
+                quiet_ok = 1'b0;
             if (segment == expect_segment && edge_count == expect_edge - 1 && FAIL !== 1'b0)
                 fail_early = 1'b1;
             if (segment == expect_segment && edge_count == expect_edge) begin

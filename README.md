@@ -61,17 +61,23 @@ The bit cell and the 16 x 16 array are drawn in Magic (`layout/kea_bitcell.mag`,
 | setup_pins, mean minus 3 sigma | 100 ns | 493.9 ns at ss | five corners, 0.6 V |
 | hold_pins, mean minus 3 sigma | 100 ns | 499.9 ns at ff | five corners, 0.6 V |
 
-Both array checks pass (DRC with no marker, LVS with 2,560 devices and 114 ports matching), and the array configuration ends SIGNOFF PASS. The rows that are not met, and the parts that are not built yet (the March C- controller, the behavioural model, the test-mode bench and the planted faults), stand in `signoff/pending` with the last figure or error of each. The design notes in `doc/design_notes.rst` record each failure met on the way, and `doc/design_review.rst` keeps the review findings with the run that covers each.
+Both array checks pass (DRC with no marker, LVS with 2,560 devices and 114 ports matching), and the array configuration ends SIGNOFF PASS. The rows that are not met, and the parts that are not built yet (the behavioural model's parameters from block simulations, the test-mode bench and the planted circuit and layout faults), stand in `signoff/pending` with the last figure or error of each. The March C- controller, its testbenches and its flow were added after that run, and their figures are not in the table. The design notes in `doc/design_notes.rst` record each failure met on the way, and `doc/design_review.rst` keeps the review findings with the run that covers each.
 
 ## 4. Tools
 
-The project needs ngspice, Magic, Netgen, Tcl 8.6 with tcltest, Python 3 with the klayout module (for the layout pictures), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the machine and is not part of this project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+The project needs ngspice, Magic, Netgen, Tcl 8.6 with tcltest, Python 3 with the klayout module (for the layout pictures), Icarus Verilog (the controller's testbenches), Yosys with its built-in slang front end and OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME` (the controller's flow), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the machine and is not part of this project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 
 ## 5. Setup and use
 
 The whole-macro pattern at the typical corner, with its table:
 
     make pattern
+
+The March C- controller's testbenches in Icarus, and the controller through the stock flow (into `build/flow`):
+
+    make march_bench
+    make reset_test
+    make flow
 
 The tests (the tcltest suite, then `signoff run` on every configuration in `signoff/`):
 
