@@ -19,8 +19,7 @@ module kea_march (
     // ========================================================================
     // The enable latch is open while CLK is low, so TM can only open the gate
     // between edges and the gated clock never carries a short pulse. The
-    // falling-edge registers get their own inverted copy from one gate, so the
-    // tree is not split by an inverter at every register.
+    // launch registers take the inverted output of the same gate.
     logic enable_latched;
     logic clock;
     logic clock_inverted;
