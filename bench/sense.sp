@@ -226,6 +226,8 @@ cout15  out15 0 10f
 * The decision is taken when the comparator outputs differ by VDDA/2. Kick is
 * the largest move of RBL or VREF from SAE at VDDA/10 up to the decision.
 * Reads C and D give the decision time at 50 mV and count in wrong only.
+* Early is the smaller OUTR - OUTV of reads C and D 5 ns after SAE crosses
+* VDDA/2, signed so that the right side is positive.
 .control
 save v(vdda) v(rbl0) v(vref) v(sae) v(q0) v(xsa0.outr) v(xsa0.outv) i(vsa)
 tran 0.02n 400n
@@ -237,7 +239,8 @@ let i_idle_na = -1e9*idle
 let vdd   = v(vdda)[0]
 let half  = vdd/2
 let tenth = vdd/10
-let dout  = abs(v(xsa0.outr) - v(xsa0.outv))
+let dsig  = v(xsa0.outr) - v(xsa0.outv)
+let dout  = abs(dsig)
 compose data values 0 1 0 1
 
 let kick_mv           = 0
@@ -247,6 +250,7 @@ let t_q_ns            = 0
 let margin_mv         = 1000
 let margin_small_mv   = 1000
 let wrong             = 0
+let early_mv          = 1000
 let energy            = 0
 
 let k = 0
@@ -283,6 +287,9 @@ while k < 4
     let energy = energy - charge*vdd/2
   else
     let t_decide_small_ns = max(t_decide_small_ns, 1e9*(tdec - tsae))
+    let tearly = tsae + 5e-9
+    meas tran dearly find dsig at=$&tearly
+    let early_mv = min(early_mv, 1000*dearly*(2*data[k] - 1))
     let margin_small_mv   = min(margin_small_mv, margin)
   end
   let wrong = wrong + ((q_end gt half) ne data[k]) + (tdec lt 0)
@@ -290,7 +297,7 @@ while k < 4
 end
 
 let e_read_pj = 1e12*energy
-print kick_mv t_decide_ns t_decide_small_ns t_q_ns margin_mv margin_small_mv e_read_pj i_idle_na wrong
+print kick_mv t_decide_ns t_decide_small_ns t_q_ns early_mv margin_mv margin_small_mv e_read_pj i_idle_na wrong
 .endc
 
 .end
