@@ -139,3 +139,94 @@ Sense-timing ratio with a skewed spread (open)
 
 Pin timing search too coarse
    The pins bench finds the setup and hold of a data pin by bisection. With seven steps of about 1.1 ns, all 10 mismatch samples at tt gave the same slack in the sign-off run, so the sign-off tool could not see mismatch act and gave no figure. The search now takes 14 steps and ends within 8.5 ps. Trials so close to the capture boundary leave a register near its metastable point, and with the trial register one of them stopped at the clock edge, so the bench sets ``chgtol=1e-15``. On 10 samples a corner the setup then ranged from 0.76 ns (ff) to 5.40 ns (ss) and the hold from -2.03 to 0.08 ns, and the slacks, mean minus 3 sigma, were 493.9 ns (setup, ss) and 499.9 ns (hold, ff and ss) or more (``signoff sim`` at each corner, schematic blocks).
+
+Sense decision turned by the time step (open)
+   In the whole macro at tt, 0.6 V with ``reltol=1e-3 chgtol=1e-15``, 17 reads of 0xFFFF came back wrong. In one column RBL stayed at 0.584 V against VREF at 0.45 V, yet OUTR led OUTV by 13 mV 28 ns after the clock edge and OUTV overtook it by 30 ns. With reltol 1e-4, and with gear at 1e-3, the read was right, but the outputs were within 3 mV of each other at 28 ns.
+
+   The cause was found on a one-comparator cut of the sense bench (ideal RBL and VREF sources, 70 fF on SAE for the other comparators, Q starting high). Between reads the sources of the regenerative nMOS (SR and SV) sit near VDDA, and SAE lifts them to 0.69 V at ss, 0 C through the 2 um switches. When SAE rises they fall about 0.45 V before the regenerative nMOS conduct, and the node of the larger input falls up to 100 mV faster. This difference is the comparator's pre-amplification, but the gate-source capacitance of each regenerative nMOS, whose gate is the opposite output, couples it into the wrong output. The outputs therefore first part the wrong way and cross over when the regenerative pair turns on, so the decision changes sign once and the step control decides whether the crossing is kept. With a 50 mV input the cut gave 10 mV the wrong way 5 ns after SAE crosses VDDA/2 at ss, 0.6 V, and with 134 mV at tt it gave 5.8 mV the wrong way 1 ns after. The sense bench itself gives -5.4 mV for the new figure ``early_mv`` at ss, 0.6 V (``signoff sim`` at one corner, schematic).
+
+   The new project row sense_early asks for 40 mV toward the right side 5 ns after SAE crosses VDDA/2, mean minus 3 sigma over 30 samples at every corner, 0.6 V. The regenerative pair's offset sigma is about 12.5 mV by the kit's mismatch coefficients (3.9 mV um for the 1/0.3 um nMOS, 2.2 mV um for the 0.6/0.3 um pMOS), and 40 mV is its 3 sigma.
+
+   The following variants were tried on the cut. Idle current is one comparator at ff, 0.4 V, 70 C, and the samples are seeds of the kit's mismatch libraries at ss, 0.6 V with a 50 mV input of either sign (plain ngspice, schematic, trapezoidal integration at reltol 1e-4).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant
+        - Idle (nA)
+        - 5 ns after SAE, no mismatch, ss (mV)
+        - Wrong or undecided about 35 ns after SAE, ss samples
+      * - Present comparator
+        - 4.36
+        - -10.1 (wrong way, positive input only)
+        - 0 of 40
+      * - Reset pMOS on SR and SV
+        - 4.51
+        - -10.1 and -11.2 (wrong way)
+        - not run
+      * - Switches above the regenerative nMOS, which sit on the input drains, inverters and a NOR latch on the outputs
+        - 3.48
+        - 15.5 and 19.1
+        - 13 of 60
+      * - Present comparator with a 1/0.3 um dummy from each output to SR or SV
+        - 4.36
+        - 3.9 and 7.2
+        - 2 of 40
+      * - Dummies, inverters and NOR latch, 2 um switches
+        - 4.56
+        - not run
+        - 1 of 28
+      * - Dummies, inverters and NOR latch, 1 um switches
+        - 3.43
+        - not run
+        - 4 of 40
+      * - Dummies, 0.6/1 um inputs
+        - 4.37
+        - 3.2 and 8.7
+        - 3 of 28
+      * - Dummies, inverters and NOR latch, 1 um switches, 0.6/1 um inputs
+        - not run
+        - not run
+        - 6 of 28
+
+   Moving the switches above the regenerative pair removed the wrong-way start at every corner and cut the idle current by a fifth, but it also removed the pre-amplification, so the latch's own mismatch decided a 50 mV read. The dummies cancel the coupling and keep the sign right from the start, but their load doubled the decision time at ss, and samples with Q starting high did not resolve within the read. The inverters removed a pull of a few mV toward the previous read, which the NAND latch's gates fed back into the outputs. None of these met the row without raising the idle current or losing reads, so the comparator is unchanged and the row stands unmet at ss.
+
+   The first mismatch samples of the row on the sense bench (``signoff sim`` at 0.6 V, schematic, seeds 1 to 4, cut short) gave 84.8, 31.2, 114.2 and 69.8 mV at sf, but 56.9, -322.4, 2.4 and -34.0 mV at fs, where samples 2 and 4 misread the small stored-0 read. That read reaches SAE with RBL only about 30 mV above VREF (29.8 mV at tt without mismatch), not 50 mV, since RBL falls about 20 mV from its set level before SAE (the cause was not traced). The sense_reads row runs without mismatch and does not show this.
+
+   The sense bench's decisions and kick do not depend on the tolerance, because its 20 ps print step caps the time step (default ceiling). The table gives the bench at 0.6 V from ``signoff sim`` at one corner (reltol 1e-4) and plain ngspice on the same deck with reltol 1e-3, schematic, trapezoidal integration.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Decisions A to D, reltol 1e-4 and 1e-3
+        - Kick (mV), 1e-4 and 1e-3
+        - Early (mV), 1e-4 and 1e-3
+        - Decision at 50 mV (ns), 1e-4 and 1e-3
+      * - tt
+        - 0101 and 0101
+        - 5.79 and 5.79
+        - 66.15 and 66.15
+        - 6.90 and 6.90
+      * - ss
+        - 0101 and 0101
+        - 5.82 and 5.81
+        - -5.39 and -5.39
+        - 20.31 and 20.31
+      * - ff
+        - 0101 and 0101
+        - 5.49 and 5.49
+        - 580.93 and 580.93
+        - 3.14 and 3.14
+      * - sf
+        - 0101 and 0101
+        - 5.42 and 5.42
+        - 89.52 and 89.52
+        - 7.09 and 7.09
+      * - fs
+        - 0101 and 0101
+        - 6.23 and 6.23
+        - 109.40 and 109.41
+        - 5.84 and 5.84
+
+   Every read was right (Q of 0, 1, 0, 1) at both tolerances. The agreement says nothing of the whole macro, whose step ceiling is 100 ns, so the pattern at both tolerances with this comparator remains to be run.
