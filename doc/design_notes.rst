@@ -143,7 +143,7 @@ Pin timing search too coarse
 Sense decision turned by the time step (open)
    In the whole macro at tt, 0.6 V with ``reltol=1e-3 chgtol=1e-15``, 17 reads of 0xFFFF came back wrong. In one column RBL stayed at 0.584 V against VREF at 0.45 V, yet OUTR led OUTV by 13 mV 28 ns after the clock edge and OUTV overtook it by 30 ns. With reltol 1e-4, and with gear at 1e-3, the read was right, but the outputs were within 3 mV of each other at 28 ns.
 
-   The cause was found on a one-comparator cut of the sense bench (ideal RBL and VREF sources, 70 fF on SAE for the other comparators, Q starting high). Between reads the sources of the regenerative nMOS (SR and SV) sit near VDDA, and SAE lifts them to 0.69 V at ss, 0 C through the 2 um switches. When SAE rises they fall about 0.45 V before the regenerative nMOS conduct, and the node of the larger input falls up to 100 mV faster. This difference is the comparator's pre-amplification, but the gate-source capacitance of each regenerative nMOS, whose gate is the opposite output, couples it into the wrong output. The outputs therefore first part the wrong way and cross over when the regenerative pair turns on, so the decision changes sign once and the step control decides whether the crossing is kept. With a 50 mV input the cut gave 10 mV the wrong way 5 ns after SAE crosses VDDA/2 at ss, 0.6 V, and with 134 mV at tt it gave 5.8 mV the wrong way 1 ns after. The sense bench itself gives -5.4 mV for the new figure ``early_mv`` at ss, 0.6 V (``signoff sim`` at one corner, schematic).
+   The cause was found on a one-comparator cut of the sense bench (ideal RBL and VREF sources, 70 fF on SAE for the other comparators, Q starting high). Between reads the sources of the regenerative nMOS (SR and SV) sit near VDDA, and SAE lifts them to 0.69 V at ss, 0 C through the 2 um switches. When SAE rises they fall about 0.45 V before the regenerative nMOS conduct, and the node of the larger input falls up to 100 mV faster. This difference is the comparator's pre-amplification, but the gate-source capacitance of each regenerative nMOS, whose gate is the opposite output, couples it into the wrong output. The outputs therefore first part the wrong way and cross over when the regenerative pair turns on, so the decision changes sign once and the step control decides whether the crossing is kept. On the cut with a 20 ns step ceiling at tt, 0.6 V and a 134 mV input, OUTR - OUTV 1 ns after SAE was 6.0 mV the wrong way at reltol 1e-4 and 6.2 mV the right way at reltol 1e-3 with ``chgtol=1e-15``, although the cut's decision stayed right at both. With a 50 mV input the cut gave 10 mV the wrong way 5 ns after SAE crosses VDDA/2 at ss, 0.6 V, and with 134 mV at tt it gave 5.8 mV the wrong way 1 ns after. The sense bench itself gives -5.4 mV for the new figure ``early_mv`` at ss, 0.6 V (``signoff sim`` at one corner, schematic).
 
    The new project row sense_early asks for 40 mV toward the right side 5 ns after SAE crosses VDDA/2, mean minus 3 sigma over 30 samples at every corner, 0.6 V. The regenerative pair's offset sigma is about 12.5 mV by the kit's mismatch coefficients (3.9 mV um for the 1/0.3 um nMOS, 2.2 mV um for the 0.6/0.3 um pMOS), and 40 mV is its 3 sigma.
 
