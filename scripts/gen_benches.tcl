@@ -291,6 +291,17 @@ wave_bench access "kea_lowrail access: clock to data over alternate reads of 0xF
     $operations {margin access void}
 
 # ============================================================================
+# flips
+# ============================================================================
+# The March C- controller steps the address up and down, so every address bit
+# changes from 7 to 8 and from 15 to 0. At those edges all 20 address and data
+# registers switch together, where the pattern at ss, 0.6 V once stopped.
+set operations [list {write 7 0x5A5A} {write 8 0xA5A5} {write 15 0xFFFF} {write 0 0x0000} \
+                    {read 7 0x5A5A} {read 8 0xA5A5} {read 15 0xFFFF} {read 0 0x0000}]
+wave_bench flips "kea_lowrail flips: every address bit switching, as in March C-" \
+    $operations {margin window}
+
+# ============================================================================
 # disturb
 # ============================================================================
 # Every cell starts with a checkerboard. Row 6 is then written 16 times with
