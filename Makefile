@@ -4,7 +4,7 @@
 CONFIG  := signoff/kea_lowrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists benches layout test unit signoff pattern clean
+.PHONY: all netlists benches bitcell layout test unit signoff pattern clean
 
 all: netlists benches layout
 
@@ -14,9 +14,15 @@ netlists:
 benches:
 	tclsh scripts/gen_benches.tcl bench
 
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# bit cell drawn by its script, committed with it
+bitcell:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw_bitcell.tcl
+
 # array tiled from the drawn bit cell, into build/layout
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tile_array.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile_array.tcl
 
 # tcltest suite, then the whole sign-off run
 test: all unit signoff

@@ -60,72 +60,72 @@ xrow13 0    w1 w2 r1 r2 wwl13 rwl13 foot13 vvdd13 vdda 0 kea_rowdrv
 xrow14 0    w1 w2 r1 r2 wwl14 rwl14 foot14 vvdd14 vdda 0 kea_rowdrv
 xrow15 0    w1 w2 r1 r2 wwl15 rwl15 foot15 vvdd15 vdda 0 kea_rowdrv
 
-* Row wire of the extracted array (rwl0 22.9, foot0 13.4, vvdd0 17.0, wwl0 24.7 fF),
+* Row wire of the extracted array (rwl0 28.7, foot0 14.4, vvdd0 20.2, wwl0 27.5 fF),
 * less the one cell drawn here.
-cwr0  rwl0   0 22f
-cwf0  foot0  0 12.5f
-cwv0  vvdd0  0 16f
-cww0  wwl0   0 23f
-cwr1  rwl1   0 22f
-cwf1  foot1  0 12.5f
-cwv1  vvdd1  0 16f
-cww1  wwl1   0 23f
-cwr2  rwl2   0 22f
-cwf2  foot2  0 12.5f
-cwv2  vvdd2  0 16f
-cww2  wwl2   0 23f
-cwr3  rwl3   0 22f
-cwf3  foot3  0 12.5f
-cwv3  vvdd3  0 16f
-cww3  wwl3   0 23f
-cwr4  rwl4   0 22f
-cwf4  foot4  0 12.5f
-cwv4  vvdd4  0 16f
-cww4  wwl4   0 23f
-cwr5  rwl5   0 22f
-cwf5  foot5  0 12.5f
-cwv5  vvdd5  0 16f
-cww5  wwl5   0 23f
-cwr6  rwl6   0 22f
-cwf6  foot6  0 12.5f
-cwv6  vvdd6  0 16f
-cww6  wwl6   0 23f
-cwr7  rwl7   0 22f
-cwf7  foot7  0 12.5f
-cwv7  vvdd7  0 16f
-cww7  wwl7   0 23f
-cwr8  rwl8   0 22f
-cwf8  foot8  0 12.5f
-cwv8  vvdd8  0 16f
-cww8  wwl8   0 23f
-cwr9  rwl9   0 22f
-cwf9  foot9  0 12.5f
-cwv9  vvdd9  0 16f
-cww9  wwl9   0 23f
-cwr10 rwl10  0 22f
-cwf10 foot10 0 12.5f
-cwv10 vvdd10 0 16f
-cww10 wwl10  0 23f
-cwr11 rwl11  0 22f
-cwf11 foot11 0 12.5f
-cwv11 vvdd11 0 16f
-cww11 wwl11  0 23f
-cwr12 rwl12  0 22f
-cwf12 foot12 0 12.5f
-cwv12 vvdd12 0 16f
-cww12 wwl12  0 23f
-cwr13 rwl13  0 22f
-cwf13 foot13 0 12.5f
-cwv13 vvdd13 0 16f
-cww13 wwl13  0 23f
-cwr14 rwl14  0 22f
-cwf14 foot14 0 12.5f
-cwv14 vvdd14 0 16f
-cww14 wwl14  0 23f
-cwr15 rwl15  0 22f
-cwf15 foot15 0 12.5f
-cwv15 vvdd15 0 16f
-cww15 wwl15  0 23f
+cwr0  rwl0   0 27.8f
+cwf0  foot0  0 13.5f
+cwv0  vvdd0  0 19.2f
+cww0  wwl0   0 26.5f
+cwr1  rwl1   0 27.8f
+cwf1  foot1  0 13.5f
+cwv1  vvdd1  0 19.2f
+cww1  wwl1   0 26.5f
+cwr2  rwl2   0 27.8f
+cwf2  foot2  0 13.5f
+cwv2  vvdd2  0 19.2f
+cww2  wwl2   0 26.5f
+cwr3  rwl3   0 27.8f
+cwf3  foot3  0 13.5f
+cwv3  vvdd3  0 19.2f
+cww3  wwl3   0 26.5f
+cwr4  rwl4   0 27.8f
+cwf4  foot4  0 13.5f
+cwv4  vvdd4  0 19.2f
+cww4  wwl4   0 26.5f
+cwr5  rwl5   0 27.8f
+cwf5  foot5  0 13.5f
+cwv5  vvdd5  0 19.2f
+cww5  wwl5   0 26.5f
+cwr6  rwl6   0 27.8f
+cwf6  foot6  0 13.5f
+cwv6  vvdd6  0 19.2f
+cww6  wwl6   0 26.5f
+cwr7  rwl7   0 27.8f
+cwf7  foot7  0 13.5f
+cwv7  vvdd7  0 19.2f
+cww7  wwl7   0 26.5f
+cwr8  rwl8   0 27.8f
+cwf8  foot8  0 13.5f
+cwv8  vvdd8  0 19.2f
+cww8  wwl8   0 26.5f
+cwr9  rwl9   0 27.8f
+cwf9  foot9  0 13.5f
+cwv9  vvdd9  0 19.2f
+cww9  wwl9   0 26.5f
+cwr10 rwl10  0 27.8f
+cwf10 foot10 0 13.5f
+cwv10 vvdd10 0 19.2f
+cww10 wwl10  0 26.5f
+cwr11 rwl11  0 27.8f
+cwf11 foot11 0 13.5f
+cwv11 vvdd11 0 19.2f
+cww11 wwl11  0 26.5f
+cwr12 rwl12  0 27.8f
+cwf12 foot12 0 13.5f
+cwv12 vvdd12 0 19.2f
+cww12 wwl12  0 26.5f
+cwr13 rwl13  0 27.8f
+cwf13 foot13 0 13.5f
+cwv13 vvdd13 0 19.2f
+cww13 wwl13  0 26.5f
+cwr14 rwl14  0 27.8f
+cwf14 foot14 0 13.5f
+cwv14 vvdd14 0 19.2f
+cww14 wwl14  0 26.5f
+cwr15 rwl15  0 27.8f
+cwf15 foot15 0 13.5f
+cwv15 vvdd15 0 19.2f
+cww15 wwl15  0 26.5f
 
 * ============================================================================
 * Measured column
@@ -184,64 +184,64 @@ xrep rblr pre rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl1
 * The other 15 columns of row 0 hold 1, so their stacks lift FOOT0 as far as
 * any word can. Each is its read stack on an RBL with its precharge, and cbl
 * stands for its wire, the idle stacks and the comparator input.
-xmw1  rbm1  rwl0 mm1  0 sg13_lv_nmos w=0.3u l=0.13u
-xmd1  mm1   vdda foot0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmw1  rbm1  rwl0 mm1  0 sg13_lv_nmos w=0.17u l=0.92u
+xmd1  mm1   vdda foot0 0 sg13_lv_nmos w=0.17u l=0.92u
 xmp1  rbm1  pre vdda kea_precharge
 cmb1  rbm1  0 {cbl}
-xmw2  rbm2  rwl0 mm2  0 sg13_lv_nmos w=0.3u l=0.13u
-xmd2  mm2   vdda foot0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmw2  rbm2  rwl0 mm2  0 sg13_lv_nmos w=0.17u l=0.92u
+xmd2  mm2   vdda foot0 0 sg13_lv_nmos w=0.17u l=0.92u
 xmp2  rbm2  pre vdda kea_precharge
 cmb2  rbm2  0 {cbl}
-xmw3  rbm3  rwl0 mm3  0 sg13_lv_nmos w=0.3u l=0.13u
-xmd3  mm3   vdda foot0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmw3  rbm3  rwl0 mm3  0 sg13_lv_nmos w=0.17u l=0.92u
+xmd3  mm3   vdda foot0 0 sg13_lv_nmos w=0.17u l=0.92u
 xmp3  rbm3  pre vdda kea_precharge
 cmb3  rbm3  0 {cbl}
-xmw4  rbm4  rwl0 mm4  0 sg13_lv_nmos w=0.3u l=0.13u
-xmd4  mm4   vdda foot0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmw4  rbm4  rwl0 mm4  0 sg13_lv_nmos w=0.17u l=0.92u
+xmd4  mm4   vdda foot0 0 sg13_lv_nmos w=0.17u l=0.92u
 xmp4  rbm4  pre vdda kea_precharge
 cmb4  rbm4  0 {cbl}
-xmw5  rbm5  rwl0 mm5  0 sg13_lv_nmos w=0.3u l=0.13u
-xmd5  mm5   vdda foot0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmw5  rbm5  rwl0 mm5  0 sg13_lv_nmos w=0.17u l=0.92u
+xmd5  mm5   vdda foot0 0 sg13_lv_nmos w=0.17u l=0.92u
 xmp5  rbm5  pre vdda kea_precharge
 cmb5  rbm5  0 {cbl}
-xmw6  rbm6  rwl0 mm6  0 sg13_lv_nmos w=0.3u l=0.13u
-xmd6  mm6   vdda foot0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmw6  rbm6  rwl0 mm6  0 sg13_lv_nmos w=0.17u l=0.92u
+xmd6  mm6   vdda foot0 0 sg13_lv_nmos w=0.17u l=0.92u
 xmp6  rbm6  pre vdda kea_precharge
 cmb6  rbm6  0 {cbl}
-xmw7  rbm7  rwl0 mm7  0 sg13_lv_nmos w=0.3u l=0.13u
-xmd7  mm7   vdda foot0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmw7  rbm7  rwl0 mm7  0 sg13_lv_nmos w=0.17u l=0.92u
+xmd7  mm7   vdda foot0 0 sg13_lv_nmos w=0.17u l=0.92u
 xmp7  rbm7  pre vdda kea_precharge
 cmb7  rbm7  0 {cbl}
-xmw8  rbm8  rwl0 mm8  0 sg13_lv_nmos w=0.3u l=0.13u
-xmd8  mm8   vdda foot0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmw8  rbm8  rwl0 mm8  0 sg13_lv_nmos w=0.17u l=0.92u
+xmd8  mm8   vdda foot0 0 sg13_lv_nmos w=0.17u l=0.92u
 xmp8  rbm8  pre vdda kea_precharge
 cmb8  rbm8  0 {cbl}
-xmw9  rbm9  rwl0 mm9  0 sg13_lv_nmos w=0.3u l=0.13u
-xmd9  mm9   vdda foot0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmw9  rbm9  rwl0 mm9  0 sg13_lv_nmos w=0.17u l=0.92u
+xmd9  mm9   vdda foot0 0 sg13_lv_nmos w=0.17u l=0.92u
 xmp9  rbm9  pre vdda kea_precharge
 cmb9  rbm9  0 {cbl}
-xmw10 rbm10 rwl0 mm10 0 sg13_lv_nmos w=0.3u l=0.13u
-xmd10 mm10  vdda foot0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmw10 rbm10 rwl0 mm10 0 sg13_lv_nmos w=0.17u l=0.92u
+xmd10 mm10  vdda foot0 0 sg13_lv_nmos w=0.17u l=0.92u
 xmp10 rbm10 pre vdda kea_precharge
 cmb10 rbm10 0 {cbl}
-xmw11 rbm11 rwl0 mm11 0 sg13_lv_nmos w=0.3u l=0.13u
-xmd11 mm11  vdda foot0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmw11 rbm11 rwl0 mm11 0 sg13_lv_nmos w=0.17u l=0.92u
+xmd11 mm11  vdda foot0 0 sg13_lv_nmos w=0.17u l=0.92u
 xmp11 rbm11 pre vdda kea_precharge
 cmb11 rbm11 0 {cbl}
-xmw12 rbm12 rwl0 mm12 0 sg13_lv_nmos w=0.3u l=0.13u
-xmd12 mm12  vdda foot0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmw12 rbm12 rwl0 mm12 0 sg13_lv_nmos w=0.17u l=0.92u
+xmd12 mm12  vdda foot0 0 sg13_lv_nmos w=0.17u l=0.92u
 xmp12 rbm12 pre vdda kea_precharge
 cmb12 rbm12 0 {cbl}
-xmw13 rbm13 rwl0 mm13 0 sg13_lv_nmos w=0.3u l=0.13u
-xmd13 mm13  vdda foot0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmw13 rbm13 rwl0 mm13 0 sg13_lv_nmos w=0.17u l=0.92u
+xmd13 mm13  vdda foot0 0 sg13_lv_nmos w=0.17u l=0.92u
 xmp13 rbm13 pre vdda kea_precharge
 cmb13 rbm13 0 {cbl}
-xmw14 rbm14 rwl0 mm14 0 sg13_lv_nmos w=0.3u l=0.13u
-xmd14 mm14  vdda foot0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmw14 rbm14 rwl0 mm14 0 sg13_lv_nmos w=0.17u l=0.92u
+xmd14 mm14  vdda foot0 0 sg13_lv_nmos w=0.17u l=0.92u
 xmp14 rbm14 pre vdda kea_precharge
 cmb14 rbm14 0 {cbl}
-xmw15 rbm15 rwl0 mm15 0 sg13_lv_nmos w=0.3u l=0.13u
-xmd15 mm15  vdda foot0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmw15 rbm15 rwl0 mm15 0 sg13_lv_nmos w=0.17u l=0.92u
+xmd15 mm15  vdda foot0 0 sg13_lv_nmos w=0.17u l=0.92u
 xmp15 rbm15 pre vdda kea_precharge
 cmb15 rbm15 0 {cbl}
 

@@ -19,7 +19,7 @@ erase *
 # Grid
 # ============================================================================
 set x0     0.26    ;# left contact column (wbl)
-set width  5.40
+set width  7.04
 set height 2.70
 
 proc rect {layer x1 y1 x2 y2} {
@@ -47,7 +47,7 @@ absrect nwell -0.15 1.10 [expr {$width + 0.45}] [expr {$height + 0.40}]
 
 # substrate tap on the vss corner, well tap on the vdda corner
 # The substrate tap is square so that its implant meets the pSD area rule
-# (pSD.k), which sets the cell width.
+# (pSD.k). The long read stack sets the cell width.
 absrect psd [expr {$width - 0.23}] -0.23 [expr {$width + 0.23}] 0.23
 absrect psc [expr {$width - 0.08}] -0.08 [expr {$width + 0.08}] 0.08
 absrect m1  [expr {$width - 0.13}] -0.16 [expr {$width + 0.13}] 0.16
@@ -71,8 +71,11 @@ rect ndiff 2.88 0.36 3.15 0.51
 rect ndiff 3.15 0.36 3.45 0.66
 
 # The read stack sits higher than the other nMOS, so that it clears the
-# substrate tap on the corner (Act.b) by its height alone.
-rect ndiff 3.66 0.45 4.78 0.75
+# substrate tap on the corner (Act.b) by its height alone. Its long, narrow
+# channel widens only under the two end contacts.
+rect ndiff 3.66 0.45 3.96 0.75
+rect ndiff 3.96 0.45 6.12 0.62
+rect ndiff 6.12 0.45 6.42 0.75
 
 # ============================================================================
 # pMOS row
@@ -112,11 +115,13 @@ rect poly 1.15 1.19 1.45 1.49
 rect poly 2.95 0.18 3.08 1.98
 rect poly 2.76 1.28 3.06 1.58
 
-# read stack, rwl then qbb
-rect poly 4.00 0.27 4.13 2.36
-rect poly 3.85 2.06 4.15 2.36
-rect poly 4.31 0.27 4.44 1.95
-rect poly 4.34 1.65 4.64 1.95
+# read stack, rwl then qbb, each a 0.92 um gate with a minimum stem to its contact
+rect poly 4.03 0.27 4.95 0.80
+rect poly 4.03 0.80 4.16 2.36
+rect poly 3.85 2.06 4.16 2.36
+rect poly 5.13 0.27 6.05 0.80
+rect poly 5.13 0.80 5.26 1.95
+rect poly 5.13 1.65 5.43 1.95
 
 # ============================================================================
 # Contacts
@@ -124,7 +129,7 @@ rect poly 4.34 1.65 4.64 1.95
 foreach x {0 0.54 1.11 1.68 2.22 2.73 3.30} {
     dcont ndc $x 0.36
 }
-foreach x {3.81 4.63} {
+foreach x {3.81 6.27} {
     dcont ndc $x 0.45
 }
 foreach x {0.07 1.11 2.15 2.73 3.30} {
@@ -136,7 +141,7 @@ rect pc 0.50 2.13 0.66 2.29
 rect pc 1.22 1.26 1.38 1.42
 rect pc 2.83 1.35 2.99 1.51
 rect pc 3.92 2.13 4.08 2.29
-rect pc 4.41 1.72 4.57 1.88
+rect pc 5.20 1.72 5.36 1.88
 
 # ============================================================================
 # Metal1
@@ -161,7 +166,7 @@ rect m1 1.60 1.35 3.04 1.51
 
 # qbb from both drains to the stack gate
 rect m1 3.22 0.38 3.38 1.93
-rect m1 3.22 1.72 4.62 1.88
+rect m1 3.22 1.72 5.41 1.88
 
 # supply taps of the cell
 rect m1 1.03 0.00 1.19 0.64
@@ -193,12 +198,12 @@ absrect m4 0 0.41 $width 0.61
 absrect m4 0 2.34 $width 2.54
 
 # foot, stacked just below its contact
-rect m1 4.46 0.34 4.80 0.73
-rect m2 4.48 0.11 4.78 0.61
-rect m3 4.48 0.11 4.78 0.61
-rect v1 4.53 0.41 4.73 0.61
-rect v2 4.53 0.41 4.73 0.61
-rect v3 4.53 0.41 4.73 0.61
+rect m1 6.10 0.34 6.44 0.73
+rect m2 6.12 0.11 6.42 0.61
+rect m3 6.12 0.11 6.42 0.61
+rect v1 6.17 0.41 6.37 0.61
+rect v2 6.17 0.41 6.37 0.61
+rect v3 6.17 0.41 6.37 0.61
 
 # vvdd, source of both pull-ups, up to metal4 over the rwl line
 rect m1 0.95 1.65 1.27 1.95

@@ -1,18 +1,18 @@
 magic
 tech ihp-sg13g2
-timestamp 1797999553
+timestamp 1798055239
 << checkpaint >>
-rect -1015 -1023 1585 1310
+rect -1015 -1023 1743 1310
 << nwell >>
-rect -15 110 585 310
+rect -15 110 749 310
 << nmos >>
 rect 45 36 61 72
 rect 102 36 115 51
 rect 159 36 172 51
 rect 213 36 229 72
 rect 321 36 334 51
-rect 426 45 439 75
-rect 457 45 470 75
+rect 429 45 521 62
+rect 539 45 631 62
 << pmos >>
 rect 55 165 115 180
 rect 159 165 219 180
@@ -45,7 +45,7 @@ rect 229 36 263 43
 rect 284 59 314 66
 rect 284 43 291 59
 rect 307 51 314 59
-rect 392 68 426 75
+rect 392 68 422 75
 rect 341 59 371 66
 rect 341 51 348 59
 rect 307 43 321 51
@@ -53,13 +53,15 @@ rect 284 36 321 43
 rect 334 43 348 51
 rect 364 43 371 59
 rect 392 52 399 68
-rect 415 52 426 68
-rect 392 45 426 52
-rect 439 45 457 75
-rect 470 68 504 75
-rect 470 52 481 68
-rect 497 52 504 68
-rect 470 45 504 52
+rect 415 62 422 68
+rect 638 68 668 75
+rect 638 62 645 68
+rect 415 52 429 62
+rect 392 45 429 52
+rect 521 45 539 62
+rect 631 52 645 62
+rect 661 52 668 68
+rect 631 45 668 52
 rect 334 36 371 43
 << pdiff >>
 rect 18 188 48 195
@@ -97,7 +99,7 @@ rect 240 43 256 59
 rect 291 43 307 59
 rect 348 43 364 59
 rect 399 52 415 68
-rect 481 52 497 68
+rect 645 52 661 68
 << pdiffc >>
 rect 25 172 41 188
 rect 129 172 145 188
@@ -105,28 +107,28 @@ rect 233 172 249 188
 rect 291 172 307 188
 rect 348 172 364 188
 << psubdiff >>
-rect 517 8 563 23
-rect 517 -8 532 8
-rect 548 -8 563 8
-rect 517 -23 563 -8
+rect 681 8 727 23
+rect 681 -8 696 8
+rect 712 -8 727 8
+rect 681 -23 727 -8
 << nsubdiff >>
-rect 519 278 561 285
-rect 519 262 532 278
-rect 548 262 561 278
-rect 519 255 561 262
+rect 683 278 725 285
+rect 683 262 696 278
+rect 712 262 725 278
+rect 683 255 725 262
 << psubdiffcont >>
-rect 532 -8 548 8
+rect 696 -8 712 8
 << nsubdiffcont >>
-rect 532 262 548 278
+rect 696 262 712 278
 << poly >>
 rect 69 229 99 236
 rect 69 213 76 229
 rect 92 213 99 229
 rect 69 198 99 213
-rect 411 229 441 236
+rect 411 229 442 236
 rect 411 213 418 229
-rect 434 213 441 229
-rect 411 206 441 213
+rect 434 213 442 229
+rect 411 206 442 213
 rect 55 180 115 198
 rect 159 180 219 198
 rect 321 180 334 198
@@ -155,19 +157,21 @@ rect 242 87 249 103
 rect 213 80 249 87
 rect 213 72 229 80
 rect 321 51 334 128
-rect 426 75 439 206
-rect 457 188 490 195
-rect 457 172 467 188
-rect 483 172 490 188
-rect 457 165 490 172
-rect 457 75 470 165
+rect 429 80 442 206
+rect 539 188 569 195
+rect 539 172 546 188
+rect 562 172 569 188
+rect 539 165 569 172
+rect 539 80 552 165
+rect 429 62 521 80
+rect 539 62 631 80
 rect 45 18 61 36
 rect 102 18 115 36
 rect 159 18 172 36
 rect 213 18 229 36
 rect 321 18 334 36
-rect 426 27 439 45
-rect 457 27 470 45
+rect 429 27 521 45
+rect 539 27 631 45
 << polycont >>
 rect 76 213 92 229
 rect 418 213 434 229
@@ -175,12 +179,12 @@ rect 32 87 48 103
 rect 148 126 164 142
 rect 309 135 325 151
 rect 226 87 242 103
-rect 467 172 483 188
+rect 546 172 562 188
 << metal1 >>
-rect 0 278 553 286
-rect 0 262 532 278
-rect 548 262 553 278
-rect 0 254 553 262
+rect 0 278 717 286
+rect 0 262 696 278
+rect 712 262 717 278
+rect 0 254 717 262
 rect 71 213 76 229
 rect 92 213 202 229
 rect 121 190 153 195
@@ -201,8 +205,8 @@ rect 186 172 233 188
 rect 249 172 254 188
 rect 286 172 291 188
 rect 307 172 312 188
-rect 364 172 467 188
-rect 483 172 488 188
+rect 364 172 546 188
+rect 562 172 567 188
 rect 186 151 202 172
 rect 148 142 164 147
 rect 72 126 148 142
@@ -241,16 +245,16 @@ rect 415 61 425 68
 rect 389 41 397 61
 rect 417 41 425 61
 rect 389 34 425 41
-rect 472 68 506 73
-rect 472 61 481 68
-rect 497 61 506 68
-rect 472 41 479 61
-rect 499 41 506 61
-rect 472 34 506 41
-rect 0 8 553 16
-rect 0 -8 532 8
-rect 548 -8 553 8
-rect 0 -16 553 -8
+rect 636 68 670 73
+rect 636 61 645 68
+rect 661 61 670 68
+rect 636 41 643 61
+rect 663 41 670 61
+rect 636 34 670 41
+rect 0 8 717 16
+rect 0 -8 696 8
+rect 712 -8 717 8
+rect 0 -16 717 -8
 << via1 >>
 rect 127 188 147 190
 rect 127 172 129 188
@@ -286,18 +290,18 @@ rect 397 52 399 61
 rect 399 52 415 61
 rect 415 52 417 61
 rect 397 41 417 52
-rect 479 52 481 61
-rect 481 52 497 61
-rect 497 52 499 61
-rect 479 41 499 52
+rect 643 52 645 61
+rect 645 52 661 61
+rect 661 52 663 61
+rect 643 41 663 52
 << metal2 >>
 rect 0 211 416 231
-rect 436 211 540 231
+rect 436 211 704 231
 rect 99 170 127 190
 rect 147 170 175 190
 rect 0 85 30 105
 rect 50 85 224 105
-rect 244 85 540 105
+rect 244 85 704 105
 rect 11 61 65 64
 rect 11 41 16 61
 rect 36 41 40 61
@@ -309,15 +313,15 @@ rect 233 11 263 41
 rect 392 41 397 61
 rect 417 41 422 61
 rect 392 11 422 41
-rect 474 41 479 61
-rect 499 41 504 61
-rect 474 11 504 41
+rect 638 41 643 61
+rect 663 41 668 61
+rect 638 11 668 41
 << via2 >>
 rect 127 170 147 190
 rect 40 41 60 61
 rect 238 41 258 61
 rect 397 41 417 61
-rect 479 41 499 61
+rect 643 41 663 61
 << metal3 >>
 rect 40 61 60 270
 rect 127 254 147 259
@@ -328,17 +332,17 @@ rect 238 61 258 270
 rect 238 0 258 41
 rect 397 61 417 270
 rect 397 0 417 41
-rect 474 41 479 61
-rect 499 41 504 61
-rect 474 11 504 41
+rect 638 41 643 61
+rect 663 41 668 61
+rect 638 11 668 41
 << via3 >>
 rect 127 234 147 254
-rect 479 41 499 61
+rect 643 41 663 61
 << metal4 >>
 rect 0 234 127 254
-rect 147 234 540 254
-rect 0 41 479 61
-rect 499 41 540 61
+rect 147 234 704 254
+rect 0 41 643 61
+rect 663 41 704 61
 << labels >>
 rlabel metal3 50 140 50 140 0 wbl
 port 1 nsew default bidirectional
@@ -359,6 +363,6 @@ port 8 nsew power bidirectional
 rlabel metal1 186 0 186 0 0 vss
 port 9 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 540 270
+string FIXED_BBOX 0 0 704 270
 string GENERATOR written by layout/draw_bitcell.tcl
 << end >>

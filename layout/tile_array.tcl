@@ -14,7 +14,7 @@ file mkdir $out
 # Pitch
 # ============================================================================
 # Cell pitch in um and in the 10 nm units of kea_bitcell.mag
-set width  5.40
+set width  7.04
 set height 2.70
 set rows   16
 set cols   16
