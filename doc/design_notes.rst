@@ -139,3 +139,124 @@ Sense-timing ratio with a skewed spread (open)
 
 Pin timing search too coarse
    The pins bench finds the setup and hold of a data pin by bisection. With seven steps of about 1.1 ns, all 10 mismatch samples at tt gave the same slack in the sign-off run, so the sign-off tool could not see mismatch act and gave no figure. The search now takes 14 steps and ends within 8.5 ps. Trials so close to the capture boundary leave a register near its metastable point, and with the trial register one of them stopped at the clock edge, so the bench sets ``chgtol=1e-15``. On 10 samples a corner the setup then ranged from 0.76 ns (ff) to 5.40 ns (ss) and the hold from -2.03 to 0.08 ns, and the slacks, mean minus 3 sigma, were 493.9 ns (setup, ss) and 499.9 ns (hold, ff and ss) or more (``signoff sim`` at each corner, schematic blocks).
+
+Read stack of four times the gate area
+   The sense-timing ratio follows one cell's read current, and with 0.3/0.13 um stack devices that current spread with a coefficient of variation of 0.25 at ss, 0 C and 0.12 at ff, 70 C (200 single stacks with both gates at 0.6 V and 0.55 V on the drain, plain ngspice runs of the schematic with the kit's mismatch libraries). Most of it came from the steep dependence of the current on channel length near 0.13 um, where the kit's reverse short-channel effect acts, rather than from the threshold alone. Every shape of four times the gate area tried (0.15/1.04 to 0.6/0.26 um) spread by only 0.056 to 0.071 at ss and 0.031 to 0.042 at ff. Both stack devices are now 0.17/0.92 um, the shape of that area that stays nearest the old current over the corners, as the table below gives for one stack and for the foot lift of 20 conducting stacks on the 3 um foot nMOS (same runs, no mismatch).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 0.3/0.13 um stack (uA)
+        - 0.17/0.92 um stack (uA)
+        - Ratio
+        - Foot lift, old and new (mV)
+      * - ss, 0 C
+        - 0.615
+        - 1.10
+        - 1.79
+        - 23.1 and 53.0
+      * - sf, 0 C
+        - 1.07
+        - 1.48
+        - 1.38
+        - 29.8 and 54.1
+      * - tt, 27 C
+        - 2.03
+        - 1.90
+        - 0.94
+        - 39.7 and 50.7
+      * - fs, 70 C
+        - 3.64
+        - 2.25
+        - 0.62
+        - not run
+      * - ff, 70 C
+        - 4.96
+        - 2.71
+        - 0.55
+        - 59.2 and 46.1
+
+   The foot lift stays below the old worst case (59.2 mV at ff), so the foot nMOS and the RWL drivers keep their sizes. The long stack leaks more with a gate at 0 V (2.9 nA against 0.19 nA at ff, 70 C, 0.6 V across the stack), which only the accessed cell of a read of 0 sees, because unaccessed stacks sit between a precharged RBL and a foot at VDDA. The replica's stacks copy the new devices and its 8.5 um MIM load is kept, since the stack current at tt is within 6% of the old one. At ss the faster stack shortens CLK to SAE from 96.6 to 75.6 ns (mean of 30 samples).
+
+   The long channels are drawn side by side along the nMOS row, with the diffusion widened to 0.30 um only under the two end contacts. The cell pitch grows from 5.40 x 2.70 um to 7.04 x 2.70 um (19.01 against 14.58 um2), and the array tiler takes the new pitch with the port positions unchanged. The row wire loads of the sense-margin testbench were scaled from the extracted array of the new pitch (rwl0 28.7, foot0 14.4, vvdd0 20.2 and wwl0 27.5 fF). Both cell and array are DRC clean and match their schematics in the ``signoff run`` of the array configuration.
+
+   The figures below come from ``signoff sim`` at one corner (30 samples where the row has them) on the extracted cell or the extracted array with the schematic periphery, and from the array configuration's ``signoff run`` for the array read ratio.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Corner
+        - Figure
+        - Limit
+        - Netlist
+      * - sense_timing (mean, sigma)
+        - ss, 0.6 V
+        - 3.14 (4.75, 0.54)
+        - at least 1.5
+        - extracted cell
+      * - sense_timing (mean, sigma)
+        - sf, 0.6 V
+        - 2.90 (3.63, 0.25)
+        - at least 1.5
+        - extracted cell
+      * - sense_timing (mean, sigma)
+        - tt, 0.6 V
+        - 3.38 (3.93, 0.18)
+        - at least 1.5
+        - extracted cell
+      * - sense_timing (mean, sigma)
+        - ff, 0.6 V
+        - FF_TIMING
+        - at least 1.5
+        - extracted cell
+      * - sense_timing (mean, sigma)
+        - fs, 0.6 V
+        - FS_TIMING
+        - at least 1.5
+        - extracted cell
+      * - sense_margin
+        - ss, sf, tt, ff, fs at 0.6 V
+        - SM_RANGE mV
+        - at least 50 mV
+        - extracted cell
+      * - hold_snm
+        - fs, 0.4 V
+        - 99.2 mV
+        - at least 40 mV
+        - extracted cell
+      * - write_margin
+        - ss, 0.6 V
+        - WM_SS mV
+        - at least 60 mV
+        - extracted cell
+      * - read_ratio
+        - ff, 0.6 V
+        - RR_FF dB
+        - at least 33.98 dB
+        - extracted cell
+      * - array read_ratio
+        - ff and fs, 0.6 V
+        - 127.4 and 132.0 dB
+        - at least 33.98 dB
+        - extracted array
+      * - access
+        - ss, 0.6 V
+        - 92.3 ns
+        - at most 500 ns
+        - extracted array
+      * - read_energy
+        - tt, 0.6 V
+        - 0.588 pJ
+        - at most 2 pJ
+        - extracted array
+      * - standby
+        - ff, 0.4 V, 70 C
+        - 388.6 nA
+        - at most 400 nA
+        - extracted array
+
+   Access at sf, the other read_energy and standby corners, write_margin and hold_snm at their other corners, and the whole-macro pattern, unique and disturb runs were not made with the new stack. The standby figure comes from a run without mismatch, and no standby run with mismatch was made.
+
+   This is the first attempt of a new round at the sense-timing row, after the three replica attempts of the entry above. SENSE_VERDICT
