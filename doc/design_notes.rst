@@ -208,17 +208,17 @@ Read stack of four times the gate area
         - extracted cell
       * - sense_timing (mean, sigma)
         - ff, 0.6 V
-        - FF_TIMING
+        - 2.80 (3.19, 0.13)
         - at least 1.5
         - extracted cell
       * - sense_timing (mean, sigma)
         - fs, 0.6 V
-        - FS_TIMING
+        - 3.68 (4.25, 0.19)
         - at least 1.5
         - extracted cell
       * - sense_margin
         - ss, sf, tt, ff, fs at 0.6 V
-        - SM_RANGE mV
+        - 161.5 to 162.4 mV
         - at least 50 mV
         - extracted cell
       * - hold_snm
@@ -228,12 +228,12 @@ Read stack of four times the gate area
         - extracted cell
       * - write_margin
         - ss, 0.6 V
-        - WM_SS mV
+        - 92.1 mV
         - at least 60 mV
         - extracted cell
       * - read_ratio
         - ff, 0.6 V
-        - RR_FF dB
+        - 127.8 dB
         - at least 33.98 dB
         - extracted cell
       * - array read_ratio
@@ -257,6 +257,8 @@ Read stack of four times the gate area
         - at most 400 nA
         - extracted array
 
+   Against the previous drawn cell, hold_snm at fs fell from 102.5 to 99.2 mV and write_margin at ss from 98.8 to 92.1 mV, while access at ss went from 113.6 to 92.3 ns and the read energy from 0.90 to 0.588 pJ.
+
    Access at sf, the other read_energy and standby corners, write_margin and hold_snm at their other corners, and the whole-macro pattern, unique and disturb runs were not made with the new stack. The standby figure comes from a run without mismatch, and no standby run with mismatch was made.
 
-   This is the first attempt of a new round at the sense-timing row, after the three replica attempts of the entry above. SENSE_VERDICT
+   This is the first attempt of a new round at the sense-timing row, after the three replica attempts of the entry above. On these runs the row is met at all five corners, the lowest figure being 2.80 at ff.
