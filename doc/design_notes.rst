@@ -141,7 +141,7 @@ Pin timing search too coarse
    The pins bench finds the setup and hold of a data pin by bisection. With seven steps of about 1.1 ns, all 10 mismatch samples at tt gave the same slack in the sign-off run, so the sign-off tool could not see mismatch act and gave no figure. The search now takes 14 steps and ends within 8.5 ps. Trials so close to the capture boundary leave a register near its metastable point, and with the trial register one of them stopped at the clock edge, so the bench sets ``chgtol=1e-15``. On 10 samples a corner the setup then ranged from 0.76 ns (ff) to 5.40 ns (ss) and the hold from -2.03 to 0.08 ns, and the slacks, mean minus 3 sigma, were 493.9 ns (setup, ss) and 499.9 ns (hold, ff and ss) or more (``signoff sim`` at each corner, schematic blocks).
 
 Read stack of four times the gate area
-   The sense-timing ratio follows one cell's read current, and with 0.3/0.13 um stack devices that current spread with a coefficient of variation of 0.25 at ss, 0 C and 0.12 at ff, 70 C (200 single stacks with both gates at 0.6 V and 0.55 V on the drain, plain ngspice runs of the schematic with the kit's mismatch libraries). Most of it came from the steep dependence of the current on channel length near 0.13 um, where the kit's reverse short-channel effect acts, rather than from the threshold alone. Every shape of four times the gate area tried (0.15/1.04 to 0.6/0.26 um) spread by only 0.056 to 0.071 at ss and 0.031 to 0.042 at ff. Both stack devices are now 0.17/0.92 um, the shape of that area that stays nearest the old current over the corners, as the table below gives for one stack and for the foot lift of 20 conducting stacks on the 3 um foot nMOS (same runs, no mismatch).
+   The sense-timing ratio follows one cell's read current, and with 0.3/0.13 um stack devices that current spread with a coefficient of variation of 0.25 at ss, 0 C and 0.12 at ff, 70 C (200 single stacks with both gates at 0.6 V and 0.55 V on the drain, plain ngspice runs of the schematic with the kit's mismatch libraries). Every shape of four times the gate area tried (six shapes from 0.15/1.04 to 0.6/0.26 um) spread by only 0.056 to 0.071 at ss and 0.031 to 0.042 at ff, far less than the halving that the threshold term alone predicts, which points to the steep dependence of the current on channel length near 0.13 um, where the kit's reverse short-channel effect acts. Both stack devices are now 0.17/0.92 um, the shape of that area that stays nearest the old current over the corners, as the table below gives for one stack and for the foot lift of 20 conducting stacks on the 3 um foot nMOS (plain ngspice runs of the schematic without mismatch).
 
    .. list-table::
       :header-rows: 1
