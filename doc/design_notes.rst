@@ -246,6 +246,11 @@ Read stack of four times the gate area
         - 92.3 ns
         - at most 500 ns
         - extracted array
+      * - access
+        - sf, 0.6 V
+        - 39.9 ns
+        - at most 500 ns
+        - extracted array
       * - read_energy
         - tt, 0.6 V
         - 0.588 pJ
@@ -259,6 +264,6 @@ Read stack of four times the gate area
 
    Against the previous drawn cell, hold_snm at fs fell from 102.5 to 99.2 mV and write_margin at ss from 98.8 to 92.1 mV, while access at ss went from 113.6 to 92.3 ns and the read energy from 0.90 to 0.588 pJ.
 
-   Access at sf, the other read_energy and standby corners, write_margin and hold_snm at their other corners, and the whole-macro pattern, unique and disturb runs were not made with the new stack. The standby figure comes from a run without mismatch, and no standby run with mismatch was made.
+   The other read_energy and standby corners, write_margin and hold_snm at their other corners, and the whole-macro pattern, unique and disturb runs were not made with the new stack. The standby figure comes from a run without mismatch, and no standby run with mismatch was made.
 
    This is the first attempt of a new round at the sense-timing row, after the three replica attempts of the entry above. On these runs the row is met at all five corners, the lowest figure being 2.80 at ff.
