@@ -358,3 +358,60 @@ Read stack of four times the gate area
    The other read_energy and standby corners, write_margin and hold_snm at their other corners, and the whole-macro pattern, unique and disturb runs were not made with the new stack. The standby figure comes from a run without mismatch, and no standby run with mismatch was made.
 
    This is the first attempt of a new round at the sense-timing row, after the three replica attempts of the entry above. On these runs the row is met at all five corners, the lowest figure being 2.80 at ff.
+
+Standby current by block (open)
+   Standby met its limit by 2.9% on one nominal run (388.6 nA at ff, 0.4 V, 70 C), and mismatch samples of the same deck drew 418 to 428 nA in an earlier run. To see where the current goes, the standby deck that ``signoff sim`` wrote at ff (extracted array, schematic periphery, before the larger read stack) was run again with plain ngspice, and the drain current of every transistor was read at the last time point with ``show all : ids``. Each path from VDDA to ground was counted at the device that touches the supply. The sum of these estimates is 411 nA against 364 nA measured from VDDA, so the table overstates each share by about a tenth.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Estimate (nA)
+        - Path
+      * - write drivers (16)
+        - 91.6
+        - the bitline pMOS hold WBL and WBLB at VDDA, and the access device on the low side of every cell leaks into it
+      * - comparators (16)
+        - 88.5
+        - reset pMOS, regenerative nMOS and the off 2 um enable switch over an input that conducts, about 1 nA a branch, and the SAE inverter
+      * - cell cores through the row headers
+        - 58.3
+        - off pull-down and pull-up of every cell
+      * - row drivers without headers (16)
+        - 49.3
+        - 30 nA of it through the off 3 um foot nMOS of every row
+      * - read-buffer inverters of the cells
+        - 49.2
+        - the off device of each buffer
+      * - decoder, registers, timing, input and clock buffers, precharge
+        - 71.1
+        - many small paths
+      * - level shifters and test mux, from VDDH
+        - 24.0
+        - off devices at 1.32 V
+
+   About half of the current is the cells' own (write access, cores and read buffers), and the comparators are the largest share of the periphery. A two-high foot pull-down of 6 um devices, sized to sink the read current as the single 3 um device does, lowered the nominal standby only to 385.5 nA (``signoff sim`` at ff, 0.4 V), because the doubled width takes back most of what the stack saves at 0.4 V. It cost four times the gate area and was not kept. The comparator's idle path and a longer pull-up in the read buffer are the next candidates.
+
+Stops reproduced by the address-flip bench
+   The flips bench writes and reads words 7, 8, 15 and 0, so every address bit and all 20 address and data registers switch at the falling edges at which the pattern stopped at ss, 0.6 V. Before the larger read stack it stopped at 1.00524 us, 5.24 ns after the falling edge that launches address 8, the same offset from the edge as the pattern's stop at 8.00524 us, after about 2.5 minutes of CPU. A PSP build that prints diverging terminals (diagnosis only) named the same devices as in the pattern: the slave-keeper nMOS of the odd data registers, whose middle node reached about 4,200 V in one Newton attempt. The same deck with the following settings ran past the stop to 2.2 us (plain ngspice on the deck of ``signoff sim``, trapezoidal unless named).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting, reltol 1e-4
+        - ss, 0.6 V, to 2.2 us
+        - tt, 0.6 V, whole bench (8.25 us)
+      * - trapezoidal, as in sign-off
+        - stops at 1.00524 us
+        - 7,276 iterations, 330 s
+      * - ``chgtol=1e-15``
+        - passes, 3,163 iterations
+        - not run
+      * - ``trtol=1``
+        - passes, 2,877 iterations
+        - 12,723 iterations, 525 s
+      * - gear
+        - passes, 2,120 iterations
+        - 9,062 iterations, 398 s
+
+   Gear also ran the bench to its end at ff, 0.8 V (8,877 iterations), where gear had stopped after rising clock edges on earlier netlists. The tighter truncation error of ``trtol=1`` costs 1.75 times the iterations at tt and does not fit the CI time, so gear is the candidate, judged on every whole-macro deck at every corner.

@@ -141,3 +141,34 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - Users launch A, D and WE on the falling CLK edge, as the controller does
      - every whole-macro bench launches on the falling edge at every corner; project rows setup_pins and hold_pins (``bench/pins.sp``) hold the half period less the pin setup and hold through test mux, input buffer and register at 100 ns or more at every corner with mismatch, a margin for the host's duty cycle (10% of the period), the controller's clock-to-output and clock skew
+
+A clean-clone sign-off run of the drawn and extracted array at every corner was then read, and its stopped runs were repeated with ngspice directly. The table below keeps the four findings of that reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R22
+     - The pattern stopped at ss, 0.6 V (8.00524 us) and sf, 0.6 V (52.53 us) with a NaN solution, after one Newton attempt diverged on weakly held nodes and every retry inherited it
+     - serious
+     - Remedies are judged on every whole-macro deck at every corner; a run still stopped after three recorded remedies stays pending with a stand-in outside CI
+     - every whole-macro run of CI; project row address_flips at ss; remedy table in the design notes (open)
+   * - R23
+     - sense_timing missed at ss and sf because one cell's log-normal read current spreads the ratio upward
+     - serious
+     - Read stack of four times the gate area (0.17/0.92 um) in the cell and the replica
+     - sense_timing at every corner, 30 samples of replica and cell mismatch on the extracted cell
+   * - R24
+     - Standby met only on a nominal run, and mismatch samples drew 418 to 428 nA
+     - serious
+     - Leakage lowered by design until every sample meets 400 nA (open)
+     - project row standby_mismatch, 5 samples at ff, 0.4 V
+   * - R25
+     - The comparator's decision for a 134 mV input in the whole macro turned with the solver tolerance
+     - serious
+     - A comparator whose early differential for a 50 mV input stands above the latch's offset (open)
+     - project row sense_early, 5 samples at every corner on the sense bench
