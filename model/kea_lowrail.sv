@@ -3,13 +3,19 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// Every timing and retention figure is a parameter without a default, so
-// each testbench names the values it uses.
+// Every block figure is a parameter without a default, so each testbench
+// names the values it uses. Times are in ns, capacitances in fF, currents in
+// nA and swings in V.
 module kea_lowrail #(
     parameter real T_DECODE,
-    parameter real T_REPLICA,
+    parameter real C_REPLICA,
+    parameter real V_TRIP,
+    parameter real I_REPLICA,
     parameter real T_SENSE,
     parameter real T_SHIFT,
+    parameter real C_RBL,
+    parameter real V_SENSE,
+    parameter real I_WEAK,
     parameter real V_RETENTION
 ) (
     input  real         VDDA,
@@ -20,7 +26,16 @@ module kea_lowrail #(
     output logic [15:0] Q
 );
 
-    localparam real T_ACCESS = T_DECODE + T_REPLICA + T_SENSE + T_SHIFT;
+    // ========================================================================
+    // Read timing
+    // ========================================================================
+    // The replica bitline falls by its threshold swing before SAE rises, and
+    // a 3-sigma weak cell must develop the sense swing on its own bitline in
+    // that time. A fF times V over nA is a us, hence the factor 1000.
+    localparam real T_REPLICA      = 1000.0 * C_REPLICA * V_TRIP / I_REPLICA;
+    localparam real T_DEVELOP      = 1000.0 * C_RBL * V_SENSE / I_WEAK;
+    localparam real T_ACCESS       = T_DECODE + T_REPLICA + T_SENSE + T_SHIFT;
+    localparam real SENSE_MARGIN   = T_REPLICA / T_DEVELOP;
 
     logic [15:0] storage [0:15];
     logic [3:0]  address;

@@ -164,7 +164,7 @@ proc deck {title operations body {supply ""} {reference ""} {start 1}} {
 # 'timestep too small' while 16 cells flipped on a floated row supply, and
 # ran through with a charge tolerance of 1e-15 C at twice the timepoints.
 # The pattern keeps the default, since twice its cost does not fit CI.
-set tight {access unique disturb standby}
+set tight {access model_access unique disturb standby}
 
 proc solve {end name} {
     global tight
@@ -288,6 +288,16 @@ wave_bench unique "kea_lowrail unique: a distinct word at every address, then on
 set operations [list {write 0 0xFFFF} {write 15 0x0000}]
 foreach repeat [range 3] { lappend operations {read 0 0xFFFF} {read 15 0x0000} }
 wave_bench access "kea_lowrail access: clock to data over alternate reads of 0xFFFF and 0x0000" \
+    $operations {margin access void}
+
+# ============================================================================
+# model_access
+# ============================================================================
+# The behavioural model's transistor reference: one write, then reads of row
+# 15's start data (0x5555) around the written word, so that eight outputs rise
+# in one read and fall in the next.
+set operations [list {write 0 0xFFFF} {read 15 0x5555} {read 0 0xFFFF} {read 15 0x5555}]
+wave_bench model_access "kea_lowrail model_access: clock to data after one write, cut for the model bench" \
     $operations {margin access void}
 
 # ============================================================================

@@ -29,13 +29,18 @@ module kea_march_tb;
     );
 
     // These timings are a functional stand-in well inside the 1 us cycle,
-    // not figures of the macro. The fault passes below run 1 ns after each
+    // not figures of the macro (a replica delay of 20 ns). The fault passes below run 1 ns after each
     // rising edge and rely on T_DECODE being longer than that.
     kea_lowrail #(
         .T_DECODE    (10.0),
-        .T_REPLICA   (20.0),
+        .C_REPLICA   (100.0),
+        .V_TRIP      (0.2),
+        .I_REPLICA   (1000.0),
         .T_SENSE     (10.0),
         .T_SHIFT     (10.0),
+        .C_RBL       (10.0),
+        .V_SENSE     (0.2),
+        .I_WEAK      (500.0),
         .V_RETENTION (0.3)
     ) memory (
         .VDDA(VDDA), .CLK(CLK), .A(A), .D(D), .WE(WE), .Q(Q)
