@@ -32,10 +32,10 @@ module kea_lowrail #(
     // The replica bitline falls by its threshold swing before SAE rises, and
     // a 3-sigma weak cell must develop the sense swing on its own bitline in
     // that time. A fF times V over nA is a us, hence the factor 1000.
-    localparam real T_REPLICA      = 1000.0 * C_REPLICA * V_TRIP / I_REPLICA;
-    localparam real T_DEVELOP      = 1000.0 * C_RBL * V_SENSE / I_WEAK;
-    localparam real T_ACCESS       = T_DECODE + T_REPLICA + T_SENSE + T_SHIFT;
-    localparam real SENSE_MARGIN   = T_REPLICA / T_DEVELOP;
+    localparam real T_REPLICA    = 1000.0 * C_REPLICA * V_TRIP / I_REPLICA;
+    localparam real T_DEVELOP    = 1000.0 * C_RBL * V_SENSE / I_WEAK;
+    localparam real T_ACCESS     = T_DECODE + T_REPLICA + T_SENSE + T_SHIFT;
+    localparam real SENSE_MARGIN = T_REPLICA / T_DEVELOP;
 
     logic [15:0] storage [0:15];
     logic [3:0]  address;

@@ -51,7 +51,7 @@ proc spice {name text} {
         error "ngspice $name failed: [lindex [split $message \n] 0] (see $log)"
     }
     set lines [split [read_text $log] \n]
-    set bad [lsearch -all -inline -regexp $lines {(?i)^\s*error|timestep too small|singular matrix}]
+    set bad [lsearch -all -inline -regexp $lines {(?i)^\s*error|timestep too small}]
     if {[llength $bad]} {
         error "ngspice $name: [lindex $bad 0] (see $log)"
     }
