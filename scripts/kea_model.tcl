@@ -5,7 +5,6 @@ source [file join [file dirname [file normalize [info script]]] kea_measure.tcl]
 
 namespace eval kea::model {
     variable columns 16
-    variable rows    16
 }
 
 # ============================================================================
@@ -151,6 +150,7 @@ proc kea::model::spiceinit {pdk} {
     return $text
 }
 
+# prefix0 to prefix15, for the columns and equally for the rows
 proc kea::model::names {prefix} {
     variable columns
     set result {}

@@ -156,12 +156,8 @@ proc path_deck {trip flat} {
     global vdd vddh
     set half [expr {$vdd / 2.0}]
     set pin [expr {$vddh / 2.0}]
-    set array "[kea::model::names wbl] [kea::model::names wblb] [kea::model::names rbl]"
-    foreach prefix {wwl rwl foot vvdd} {
-        set list {}
-        for {set row 0} {$row < 16} {incr row} { lappend list $prefix$row }
-        append array " [join $list]"
-    }
+    set array {}
+    foreach prefix {wbl wblb rbl wwl rwl foot vvdd} { lappend array {*}[kea::model::names $prefix] }
     set text [head "kea_lowrail model read path: one read of row 0 from the clock pin"]
     append text "
 * supplies, reference and clock
@@ -181,8 +177,8 @@ xtim ck ckb 0 vdda rblr w1 w2 r1 r2 pre sae vdda 0 kea_timing
 * rows and array
 xrow0 row0 w1 w2 r1 r2 wwl0 rwl0 foot0 vvdd0 vdda 0 kea_rowdrv
 [repeat 1 15 "xrow@ 0 w1 w2 r1 r2 wwl@ rwl@ foot@ vvdd@ vdda 0 kea_rowdrv\n"]"
-    append text "xarray $array vdda 0 kea_array
-xrep rblr pre [join [lrange [split $array] 64 79]] [join [lrange [split $array] 80 95]] vdda 0 kea_replica
+    append text "xarray [join $array] vdda 0 kea_array
+xrep rblr pre [join [kea::model::names rwl]] [join [kea::model::names foot]] vdda 0 kea_replica
 
 * columns
 [repeat 0 15 "xwd@ 0 0 wbl@ wblb@ vdda 0 kea_wdrv\nxpre@ rbl@ pre vdda kea_precharge\nxsa@ rbl@ vref sae sq@ sqb@ vdda 0 kea_sense\nxls@ sq@ sqb@ q@ vddh 0 kea_lshift\ncq@ q@ 0 10f\n"]
