@@ -145,3 +145,6 @@ Replica term of the behavioural model
 
 Measure results hiding their nodes
    The first read-path deck named its measure results after the nodes they measured (``let sq0 = -1`` before ``meas tran sq0 when v(sq0)=...``). The vector then hid the node, every latch measure ran on a constant and failed with 'out of interval', and the bench stopped. The results now carry a ``t_`` prefix.
+
+Model sense margin (open)
+   The model_margin row misses its 1.5 at tt and ss, 0.6 V (``signoff sim`` of the model_margin bench with 30 samples at each corner, extracted bit cell, schematic periphery). At tt the 30 ratios run from 1.60 to 4.59, mean 2.61 and sigma 0.63, so mean minus 3 sigma is 0.71. At ss they run from 1.39 to 6.37, mean 2.83 and sigma 1.06, giving -0.36, and two samples (1.39 and 1.45) fall below 1.5 on their own. Both currents are sub-threshold and spread log-normally, so a few strong replicas and weak cells stretch sigma far more than they lower the mean. The sense_timing row shows the same at ss and sf on its own bench. The replica keeps its 8.5 um load for the reasons given under the sense-timing ratio, and the row stands as unmet.
