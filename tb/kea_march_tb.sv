@@ -28,9 +28,10 @@ module kea_march_tb;
         .A(A), .D(D), .WE(WE), .DONE(DONE), .FAIL(FAIL), .FAIL_ADDR(FAIL_ADDR)
     );
 
-    // These timings are a functional stand-in well inside the 1 us cycle,
-    // not figures of the macro (a replica delay of 20 ns). The fault passes below run 1 ns after each
-    // rising edge and rely on T_DECODE being longer than that.
+    // These figures are a functional stand-in well inside the 1 us cycle
+    // (a replica delay of 20 ns), not figures of the macro. The fault passes
+    // below run 1 ns after each rising edge and rely on T_DECODE being longer
+    // than that.
     kea_lowrail #(
         .T_DECODE    (10.0),
         .C_REPLICA   (100.0),
