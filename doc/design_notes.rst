@@ -141,7 +141,7 @@ Pin timing search too coarse
    The pins bench finds the setup and hold of a data pin by bisection. With seven steps of about 1.1 ns, all 10 mismatch samples at tt gave the same slack in the sign-off run, so the sign-off tool could not see mismatch act and gave no figure. The search now takes 14 steps and ends within 8.5 ps. Trials so close to the capture boundary leave a register near its metastable point, and with the trial register one of them stopped at the clock edge, so the bench sets ``chgtol=1e-15``. On 10 samples a corner the setup then ranged from 0.76 ns (ff) to 5.40 ns (ss) and the hold from -2.03 to 0.08 ns, and the slacks, mean minus 3 sigma, were 493.9 ns (setup, ss) and 499.9 ns (hold, ff and ss) or more (``signoff sim`` at each corner, schematic blocks).
 
 Replica term of the behavioural model
-   The model takes the replica delay as the replica load times its trip swing over the replica current, with the current taken with RWL0 at VDDA and FOOT0 at 0 V. At tt, 0.6 V this gives 4.87 ns, where the read-path deck takes 8.25 ns from RWL0 at VDDA/2 to the trip, and at ss, 0.6 V 17.07 ns against 25.86 ns (``signoff sim`` of the model bench at each corner, extracted array and bit cell, schematic periphery). The other three terms add up with the simulated replica time to within 0.3 ns of the whole-macro access time at both corners (34.58 against 34.54 ns at tt, 114.07 against 113.77 ns at ss), so the model's access error of 9.7% at tt and 7.5% at ss comes from the replica term alone. At ff the replica term gives 1.86 ns against 3.41 ns and the error is 8.8%, and at sf 7.72 ns against 12.29 ns with an error of 11.2%, where the four simulated terms fall 0.78 ns short of the whole macro's 47.72 ns (same runs). In the read, RWL0 is still rising after VDDA/2 and FOOT0 carries the row's conducting stacks, so the replica current is lower than in the block deck. This cause was not simulated apart. The model keeps the plain equation, without a correction factor.
+   The model takes the replica delay as the replica load times its trip swing over the replica current, with the current taken with RWL0 at VDDA and FOOT0 at 0 V. At tt, 0.6 V this gives 4.87 ns, where the read-path deck takes 8.25 ns from RWL0 at VDDA/2 to the trip, and at ss, 0.6 V 17.07 ns against 25.86 ns (``signoff sim`` of the model bench at each corner, extracted array and bit cell, schematic periphery). The other three terms add up with the simulated replica time to within 0.3 ns of the whole-macro access time at both corners (34.58 against 34.54 ns at tt, 114.07 against 113.77 ns at ss), so the model's access error of 9.7% at tt and 7.5% at ss comes from the replica term alone. At ff the replica term gives 1.86 ns against 3.41 ns and the error is 8.8%, and at sf 7.72 ns against 12.29 ns with an error of 11.2%, where the four simulated terms fall 0.78 ns short of the whole macro's 47.72 ns. At fs it gives 3.13 ns against 5.66 ns, and the error is 7.1% (same runs). In the read, RWL0 is still rising after VDDA/2 and FOOT0 carries the row's conducting stacks, so the replica current is lower than in the block deck. This cause was not simulated apart. The model keeps the plain equation, without a correction factor.
 
 Measure results hiding their nodes
    The first read-path deck named its measure results after the nodes they measured (``let sq0 = -1`` before ``meas tran sq0 when v(sq0)=...``). The vector then hid the node, every latch measure ran on a constant and failed with 'out of interval', and the bench stopped. The results now carry a ``t_`` prefix.
