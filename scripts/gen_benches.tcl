@@ -164,7 +164,7 @@ proc deck {title operations body {supply ""} {reference ""} {start 1}} {
 # 'timestep too small' while 16 cells flipped on a floated row supply, and
 # ran through with a charge tolerance of 1e-15 C at twice the timepoints.
 # The pattern keeps the default, since twice its cost does not fit CI.
-set tight {access unique disturb standby}
+set tight {access model_access unique disturb standby}
 
 proc solve {end name} {
     global tight
@@ -300,6 +300,16 @@ set operations [list {write 7 0x5A5A} {write 8 0xA5A5} {write 15 0xFFFF} {write 
                     {read 7 0x5A5A} {read 8 0xA5A5} {read 15 0xFFFF} {read 0 0x0000}]
 wave_bench flips "kea_lowrail flips: every address bit switching, as in March C-" \
     $operations {margin window}
+
+# ============================================================================
+# model_access
+# ============================================================================
+# The behavioural model's transistor reference: one write, then reads of row
+# 15's start data (0x5555) around the written word, so that eight outputs rise
+# in one read and fall in the next.
+set operations [list {write 0 0xFFFF} {read 15 0x5555} {read 0 0xFFFF} {read 15 0x5555}]
+wave_bench model_access "kea_lowrail model_access: clock to data after one write, cut for the model bench" \
+    $operations {margin access void}
 
 # ============================================================================
 # disturb
