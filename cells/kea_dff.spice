@@ -11,10 +11,13 @@ xnm2 m2   m1   vss  vss  sg13_lv_nmos w=0.15u l=0.13u
 
 * master keeper
 * Clocked, so it is cut off while the input gate is open and never fights it.
-xpm3 pm   m2   vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-xpm4 m1   ckb  pm   vdda sg13_lv_pmos w=0.15u l=0.13u
-xnm4 m1   ck   nm   vss  sg13_lv_nmos w=0.15u l=0.13u
-xnm3 nm   m2   vss  vss  sg13_lv_nmos w=0.15u l=0.13u
+* The clock devices sit at the rails. While the latch holds, they tie each
+* stack node to its rail, where a clock device next to the storage node left
+* it held only through an nMOS passing a high level, and the solver diverged there.
+xpm4 pm   ckb  vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xpm3 m1   m2   pm   vdda sg13_lv_pmos w=0.15u l=0.13u
+xnm3 m1   m2   nm   vss  sg13_lv_nmos w=0.15u l=0.13u
+xnm4 nm   ck   vss  vss  sg13_lv_nmos w=0.15u l=0.13u
 
 * slave, transparent while CK is high
 * QB is the slave node itself. A separate complement inverter would leave an
@@ -24,9 +27,9 @@ xps1 m2   ckb  qb   vdda sg13_lv_pmos w=0.15u l=0.13u
 xps2 q    qb   vdda vdda sg13_lv_pmos w=0.6u  l=0.13u   $ q fans out to the decoder or column
 xns2 q    qb   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
 
-* slave keeper
-xps3 ps   q    vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-xps4 qb   ck   ps   vdda sg13_lv_pmos w=0.15u l=0.13u
-xns4 qb   ckb  ns   vss  sg13_lv_nmos w=0.15u l=0.13u
-xns3 ns   q    vss  vss  sg13_lv_nmos w=0.15u l=0.13u
+* slave keeper, clock devices at the rails as in the master
+xps4 ps   ck   vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xps3 qb   q    ps   vdda sg13_lv_pmos w=0.15u l=0.13u
+xns3 qb   q    ns   vss  sg13_lv_nmos w=0.15u l=0.13u
+xns4 ns   ckb  vss  vss  sg13_lv_nmos w=0.15u l=0.13u
 .ends kea_dff

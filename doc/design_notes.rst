@@ -415,6 +415,7 @@ Stops reproduced by the address-flip bench
         - 9,062 iterations, 398 s
 
    Gear also ran the bench to its end at ff, 0.8 V (8,877 iterations), where gear had stopped after rising clock edges on earlier netlists. The tighter truncation error of ``trtol=1`` costs 1.75 times the iterations at tt and does not fit the CI time, so gear is the candidate, judged on every whole-macro deck at every corner.
+
 Replica term of the behavioural model
    The model takes the replica delay as the replica load times its trip swing over the replica current, with the current taken with RWL0 at VDDA and FOOT0 at 0 V. At tt, 0.6 V this gives 4.87 ns, where the read-path deck takes 8.25 ns from RWL0 at VDDA/2 to the trip, and at ss, 0.6 V 17.07 ns against 25.86 ns (``signoff sim`` of the model bench at each corner, extracted array and bit cell, schematic periphery). The other three terms add up with the simulated replica time to within 0.3 ns of the whole-macro access time at both corners (34.58 against 34.54 ns at tt, 114.07 against 113.77 ns at ss), so the model's access error of 9.7% at tt and 7.5% at ss comes from the replica term alone. At ff the replica term gives 1.86 ns against 3.41 ns and the error is 8.8%, and at sf 7.72 ns against 12.29 ns with an error of 11.2%, where the four simulated terms fall 0.78 ns short of the whole macro's 47.72 ns. At fs it gives 3.13 ns against 5.66 ns, and the error is 7.1% (same runs). In the read, RWL0 is still rising after VDDA/2 and FOOT0 carries the row's conducting stacks, so the replica current is lower than in the block deck. This cause was not simulated apart. The model keeps the plain equation, without a correction factor.
 
@@ -423,3 +424,6 @@ Measure results hiding their nodes
 
 Model sense margin (open)
    The model_margin row misses its 1.5 at tt and ss, 0.6 V (``signoff sim`` of the model_margin bench with 30 samples at each corner, extracted bit cell, schematic periphery). At tt the 30 ratios run from 1.60 to 4.59, mean 2.61 and sigma 0.63, so mean minus 3 sigma is 0.71. At ss they run from 1.39 to 6.37, mean 2.83 and sigma 1.06, giving -0.36, and two samples (1.39 and 1.45) fall below 1.5 on their own. Both currents are sub-threshold and spread log-normally, so a few strong replicas and weak cells stretch sigma far more than they lower the mean. The sense_timing row shows the same at ss and sf on its own bench. The replica keeps its 8.5 um load for the reasons given under the sense-timing ratio, and the row stands as unmet.
+
+Register keepers with their clock devices at the rails
+   With the larger read stack merged, the address-flip bench at ss, 0.6 V ran to its end with trapezoidal integration (no bit wrong, smallest sense margin 153.3 mV, shortest write window 480.1 ns), while gear stopped it at 0.50689 us, where a PSP build that prints diverging terminals (diagnosis only) named the storage nodes of cell r15c8. Gear was therefore not taken. The whole pattern at ss, 0.6 V still stopped at 8.00524 us, the same instant as before, in the data registers' slave keepers (``signoff sim`` at ss, extracted array). In each clocked keeper the clock device sat next to the storage node and the data device at the rail, so while the latch held a 1 the stack node was reached only through an nMOS passing a high level, a node of almost no conductance. Both keepers now put their clock devices at the rails and their data devices at the storage node, so that the conducting clock device ties each stack node to its rail while the latch holds. The device count is unchanged. The same pattern deck then ran past the stop to 20 us, where it was cut (plain ngspice on the deck of ``signoff sim``, 634 s of analysis). Every whole-macro deck at every corner is judged on the next sign-off run.
