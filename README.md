@@ -34,34 +34,33 @@ The clock period is 1 us from 0.6 to 0.8 V and 2 us at 0.5 V. A, D and WE must b
 
 ## 3. Results
 
-The bit cell and the 16 x 16 array are drawn in Magic (`layout/kea_bitcell.mag`, tiled by `layout/tile_array.tcl`) and extracted with capacitance only. Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 9b5a0d1 with an empty HOME, which ran `signoff run` on both configurations in 72 minutes on 8 cores and ended SIGNOFF PASS for the array and SIGNOFF OPEN for the macro. The single-cell rows simulate the extracted cell, and every whole-macro row simulates the extracted array with the schematic periphery. The table gives the worst figure of each row over the corners named.
+The bit cell and the 16 x 16 array are drawn in Magic (`layout/kea_bitcell.mag`, drawn by `layout/draw_bitcell.tcl` and tiled by `layout/tile_array.tcl`) and extracted with capacitance only. Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 8eed0cc with an empty HOME, which ran `signoff run` on both configurations in 95 minutes on 8 cores. The array configuration ended SIGNOFF PASS. The macro configuration ended SIGNOFF FAIL only because one trial of the pin-timing bench stopped, and those two rows were then listed as pending. The single-cell rows simulate the extracted cell, the whole-macro rows simulate the extracted array with the schematic periphery, and the controller rows come from the behavioural model and the routed controller. The table gives the worst figure of each row over the corners named.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
-| pattern_typical, bits wrong | 0 | 0 (smallest sense margin 142.8 mV) | tt, 0.6 V |
-| pattern, bits wrong | 0 | 0 in the 8 runs that reached their end (smallest sense margin 140.6 mV); no value at ss and sf 0.6 V, where the run stopped | five corners, 0.6 and 0.8 V |
-| pattern_low, bits wrong (stretch) | 0 | 0 | tt, 0.5 V |
-| unique, bits wrong | 0 | 0 (smallest sense margin 142.9 mV) | tt, 0.6 V |
-| disturb, cells flipped | 0 | 0 (smallest hold 599.9 mV) | ff, fs, 0.6 V |
-| access, clock to Q | 500 ns | 113.6 ns at ss, 47.7 ns at sf | ss, sf, 0.6 V |
-| hold_snm, mean minus 3 sigma | 40 mV | 102.5 mV at fs | five corners, 0.4 V |
-| hold_snm_low (stretch) | 0 mV | 115.3 mV | tt, 0.3 V |
-| write_margin, mean minus 3 sigma | 60 mV | 98.8 mV at ss | five corners, 0.6 V |
-| read_ratio, mean minus 3 sigma | 33.98 dB | 128.6 dB at ff | ff, fs, 0.6 V |
-| array read_ratio, mean minus 3 sigma | 33.98 dB | 127.9 dB at ff | ff, fs, 0.6 V |
-| standby, VDDA plus VDDH | 400 nA | 388.6 nA (363.9 nA VDDA, 24.6 nA VDDH) | ff, 0.4 V |
-| read_energy | 2 pJ | 0.90 pJ | tt, 0.6 V |
-| write_window | 50 ns | 493.8 ns where the pattern reached its end | five corners, 0.6 and 0.8 V |
-| sense_kick | 30 mV | 8.7 mV | five corners, 0.6 and 0.8 V |
-| sense_reads, reads wrong | 0 | 0 | five corners, 0.6 and 0.8 V |
-| lshift_delay, mean plus 3 sigma | 100 ns | 5.6 ns | sf |
-| lshift_leak | 3 nA | 1.22 nA | ff |
-| sense_margin, mean minus 3 sigma | 50 mV | 159.4 mV | five corners, 0.6 V |
-| sense_timing, mean minus 3 sigma | 1.5 | 0.53 at ss and 0.79 at sf, not met (every single sample 1.95 or more) | five corners, 0.6 V |
-| setup_pins, mean minus 3 sigma | 100 ns | 493.9 ns at ss | five corners, 0.6 V |
-| hold_pins, mean minus 3 sigma | 100 ns | 499.9 ns at ff | five corners, 0.6 V |
+| pattern_typical, bits wrong | 0 | 0 (smallest sense margin 152.9 mV) | tt, 0.6 V |
+| pattern, bits wrong | 0 | 0 in the 8 runs that reached their end (smallest sense margin 151.9 mV); no value at ss 0.6 and 0.8 V, where the run stopped | five corners, 0.6 and 0.8 V |
+| unique, bits wrong | 0 | 0 (smallest sense margin 152.5 mV) | tt, 0.6 V |
+| address_flips, bits wrong | 0 | 0 (smallest sense margin 153.0 mV) | ss, 0.6 V |
+| disturb, cells flipped | 0 | 0 | ff, fs, 0.6 V |
+| access, clock to Q | 500 ns | 92.3 ns at ss, 39.9 ns at sf | ss, sf, 0.6 V |
+| hold_snm, mean minus 3 sigma | 40 mV | 99.2 mV at fs | five corners, 0.4 V |
+| write_margin, mean minus 3 sigma | 60 mV | 92.1 mV at ss | five corners, 0.6 V |
+| read_ratio, mean minus 3 sigma | 33.98 dB | 127.9 dB at ff | ff, fs, 0.6 V |
+| standby, VDDA plus VDDH | 400 nA | 388.8 nA | ff, 0.4 V |
+| standby_mismatch, every sample | 400 nA | 431.3 nA, not met | ff, 0.4 V, 5 samples |
+| read_energy | 2 pJ | 1.07 pJ | tt, 0.6 V |
+| write_window | 50 ns | 491.9 ns where the pattern reached its end | five corners, 0.6 and 0.8 V |
+| sense_kick | 30 mV | 9.5 mV | five corners, 0.6 and 0.8 V |
+| sense_early | 40 mV | -6.3 mV at ss, not met | five corners, 0.6 V |
+| sense_margin, mean minus 3 sigma | 50 mV | 161.5 mV | five corners, 0.6 V |
+| sense_timing, mean minus 3 sigma | 1.5 | 2.80 at ff | five corners, 0.6 V |
+| model_access, model against transistors | 15% | 6.4% at sf | five corners, 0.6 V |
+| model_margin, mean minus 3 sigma | 1.5 | 1.57 at sf | five corners, 0.6 V |
+| march_bench and reset_test | 0 | 0 failures, 0 unknown outputs | behavioural model |
+| controller flow | 0 markers, no negative slack | 0 markers; hold slack 0.096 ns (fast) and 0.371 ns (slow) | slow and fast, 5% derate |
 
-Both array checks pass (DRC with no marker, LVS with 2,560 devices and 114 ports matching), and the array configuration ends SIGNOFF PASS. The rows that are not met, and the parts that are not built yet (the behavioural model's parameters from block simulations, the test-mode bench and the planted circuit and layout faults), stand in `signoff/pending` with the last figure or error of each. The March C- controller, its testbenches and its flow were added after that run, and their figures are not in the table. The design notes in `doc/design_notes.rst` record each failure met on the way, and `doc/design_review.rst` keeps the review findings with the run that covers each.
+The rows that are not met and the parts that are not built yet (the test-mode bench and three planted faults) stand in `signoff/pending` with the last figure or error of each. The design notes in `doc/design_notes.rst` record each failure met on the way, and `doc/design_review.rst` keeps the review findings with the run that covers each.
 
 ## 4. Tools
 
