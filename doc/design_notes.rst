@@ -428,4 +428,4 @@ Model sense margin (open)
 Register keepers with their clock devices at the rails
    With the larger read stack merged, the address-flip bench at ss, 0.6 V ran to its end with trapezoidal integration (no bit wrong, smallest sense margin 153.3 mV, shortest write window 480.1 ns), while gear stopped it at 0.50689 us, where a PSP build that prints diverging terminals (diagnosis only) named the storage nodes of cell r15c8. Gear was therefore not taken. The whole pattern at ss, 0.6 V still stopped at 8.00524 us, the same instant as before, in the data registers' slave keepers (``signoff sim`` at ss, extracted array). In each clocked keeper the clock device sat next to the storage node and the data device at the rail, so while the latch held a 1 the stack node was reached only through an nMOS passing a high level, a node of almost no conductance. Both keepers now put their clock devices at the rails and their data devices at the storage node, so that the conducting clock device ties each stack node to its rail while the latch holds. The device count is unchanged. The same pattern deck then ran past the stop to 20 us, where it was cut (plain ngspice on the deck of ``signoff sim``, 634 s of analysis). Every whole-macro deck at every corner is judged on the next sign-off run.
 
-   In the clean-clone sign-off run of commit 8eed0cc (95 minutes on 8 cores), the pattern at sf, 0.6 V ran to its end for the first time (no bit wrong, smallest sense margin 154.2 mV), and so did every other whole-macro run except the pattern at ss, which stopped at 49.579 us (0.6 V) and 34.000 us (0.8 V), and the stretch pattern at tt, 0.5 V (53.077 us), each with a NaN solution. One trial of the pin-timing bench, which uses the same register, stopped at sf, 0.6 V (sample 9, 0.161 us), so setup_pins and hold_pins gave no value although they were met with the earlier keeper order. The keeper change is the first remedy judged on every whole-macro deck, and the bench's stopped trial and the ss stops are still open.
+   In the clean-clone sign-off run of commit 8eed0cc (95 minutes on 8 cores), the pattern at sf, 0.6 V ran to its end for the first time (no bit wrong, smallest sense margin 154.2 mV), and so did every other whole-macro run except the pattern at ss, which stopped at 49.579 us (0.6 V) and 34.000 us (0.8 V), and the stretch pattern at tt, 0.5 V (53.077 us), each with a NaN solution. One trial of the pin-timing bench, which uses the same register, stopped at sf, 0.6 V (sample 9, 0.161 us), so setup_pins and hold_pins gave no value although they were met with the earlier keeper order. The keeper change is the first remedy judged on every whole-macro deck, and the bench's stopped trial and the ss stops are still open. Gear in the pins bench carried the stopped trial at sf, but stopped sample 9 at ss at 0.225 us instead (``signoff sim`` at every corner, 10 samples), so the bench keeps trapezoidal integration.
