@@ -29,19 +29,20 @@ SIM       := build/sim
 LOGIC     := model/kea_lowrail.sv rtl/kea_march.sv
 IVERILOG  := iverilog -g2012 -Wall -Wno-timescale
 
-march_bench:
+# testbench top, run name, figure; the figure line must be there and whole
+define icarus
 	mkdir -p $(SIM)
-	$(IVERILOG) -s kea_march_tb -o $(SIM)/march_bench.vvp $(LOGIC) tb/kea_march_tb.sv
-	vvp -n $(SIM)/march_bench.vvp > $(SIM)/march_bench.log
-	grep -v '^failures = ' $(SIM)/march_bench.log || true
-	grep '^failures = [0-9][0-9]*$$' $(SIM)/march_bench.log
+	$(IVERILOG) -s $(1) -o $(SIM)/$(2).vvp $(LOGIC) tb/$(1).sv
+	vvp -n $(SIM)/$(2).vvp > $(SIM)/$(2).log
+	grep -v '^$(3) = ' $(SIM)/$(2).log || true
+	grep '^$(3) = [0-9][0-9]*$$' $(SIM)/$(2).log
+endef
+
+march_bench:
+	$(call icarus,kea_march_tb,march_bench,failures)
 
 reset_test:
-	mkdir -p $(SIM)
-	$(IVERILOG) -s kea_reset_tb -o $(SIM)/reset_test.vvp $(LOGIC) tb/kea_reset_tb.sv
-	vvp -n $(SIM)/reset_test.vvp > $(SIM)/reset_test.log
-	grep -v '^unknown_outputs = ' $(SIM)/reset_test.log || true
-	grep '^unknown_outputs = [0-9][0-9]*$$' $(SIM)/reset_test.log
+	$(call icarus,kea_reset_tb,reset_test,unknown_outputs)
 
 # controller through the stock OpenROAD flow, into build/flow
 flow:
