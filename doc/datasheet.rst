@@ -138,7 +138,7 @@ The table below gives every row's worst figure over its corners from the clean-c
 
 .. include:: results.rst
 
-Three whole-macro pattern runs of the sign-off run stop with 'timestep too small' (ss at 0.6 and 0.8 V, sf at 0.6 V), so the pattern and write-window rows stay open. Outside the sign-off run, the same pattern deck with a charge tolerance of 1e-15 C (``make pattern_standin``, schematic periphery with the extracted array, on commit 82eae61, whose netlist is that of the sign-off run) reached its end at ss and sf, 0.6 and 0.8 V:
+Three whole-macro pattern runs of the sign-off run stop with 'timestep too small' (ss at 0.6 and 0.8 V, sf at 0.6 V), so the pattern and write-window rows stay open. ngspice retries a failed time step from the diverged Newton iterate and the kit's PSP model has no voltage limiting, so one diverging attempt ends the run, and three remedies judged on the whole-macro decks (design notes) did not carry every deck. Outside the sign-off run, the same pattern deck with a charge tolerance of 1e-15 C (``make pattern_standin``, schematic periphery with the extracted array, on commit 82eae61, whose netlist is that of the sign-off run) reached its end at ss and sf, 0.6 and 0.8 V:
 
 .. list-table::
    :header-rows: 1

@@ -797,3 +797,63 @@ Stand-in pattern runs with the tight charge tolerance
         - 30,326
 
    The tight charge tolerance costs about 2.5 times the timepoints of a sign-off pattern run (11,000 to 13,000), so it does not fit the CI bound, and the three runs that stop in sign-off stay pending.
+
+Reset devices on the comparator's regenerative sources (not kept)
+   The third remedy aimed at the node that the sf, 0.6 V stop named first. A minimum pMOS (0.15/0.13 um) from each regenerative source of ``kea_sense`` (SR and SV) to VDDA, gated by SAE, held both nodes at VDDA between reads, where before they were reached only through a regenerative nMOS passing a high level. Everything else was the netlist of the sign-off run of commit aab03ad (extracted array, schematic periphery). The runs were ``signoff sim`` of each bench at the corners below, side by side on the 8 cores, on an unmerged branch.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Without the reset devices (sign-off run of commit aab03ad)
+        - With them
+      * - pattern, ss, 0.6 V
+        - stops at 24.579 us
+        - stops at 56.5815 us (1,762 s, 10,558 timepoints)
+      * - pattern, ss, 0.8 V
+        - stops at 51.513 us
+        - reaches 64.25 us, 0 bits wrong, smallest sense margin 156.5 mV, write window 497.17 ns (2,024 s, 13,645 timepoints)
+      * - pattern, sf, 0.6 V
+        - stops at 49.535 us
+        - stops at 50.5345 us (1,470 s, 9,076 timepoints)
+      * - sense_early (mV), tt / ss / ff / sf / fs
+        - 61.3 / -5.6 / 579.5 / 83.9 / 98.8
+        - 48.2 / -6.9 / 577.6 / 66.1 / 78.6
+      * - sense_kick (mV) at 0.6 V, largest over the corners
+        - 7.03
+        - 6.95
+      * - idle current of 16 comparators at ff, 0.6 V (nA)
+        - 55.8
+        - 59.4
+      * - standby / largest standby_mismatch sample at ff, 0.4 V (nA)
+        - 350.3 / 388.4
+        - 352.7 / 392.6
+
+   Both 0.6 V stops moved rather than went away, so the remedy fails on the whole set without the other decks being run. The reset also lowered the early differential at every corner, since SR and SV now start the decision a threshold higher and dump more charge into the branches, and it added current to every idle comparator. It was not kept. With the keeper order, gear and these reset devices, three remedies have been judged on the whole-macro decks, and ``xmu=0.45`` stopped the ss, 0.6 V deck as well. The pattern and write-window rows therefore stand as ``tool:`` rows: ngspice retries a failed time step from the last iterate of the diverged Newton attempt and the kit's PSP model has no voltage limiting, so one diverging attempt leaves every retry NaN and the run ends at a step of 1.25e-19 s. The stand-in runs of ``make pattern_standin`` on the netlist of the sign-off run (entry above) stand in for them.
+
+Remedies judged on the whole-macro decks
+   This table gathers the remedies tried against the stops of the extracted-array netlists, with the entries that hold each run's end time and CPU.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Remedy
+        - Runs
+        - Outcome
+        - Entry
+      * - Keeper clock devices at the rails (kept)
+        - clean-clone sign-off run of commit 8eed0cc, every whole-macro deck at every corner
+        - sf, 0.6 V pattern ran through; ss at 0.6 and 0.8 V and the stretch pattern at tt, 0.5 V stopped
+        - register keepers with their clock devices at the rails
+      * - Gear at reltol 1e-4 (not kept)
+        - the two stopped 0.6 V decks, then every other whole-macro deck at its corners on commit aab03ad
+        - carried ss and sf, 0.6 V; stopped the pattern at ff, 0.8 V at 3.5003 us
+        - gear on every whole-macro deck
+      * - ``xmu=0.45`` (not kept)
+        - the two stopped 0.6 V decks
+        - carried sf, 0.6 V; stopped ss, 0.6 V at 51.578 us
+        - diverging devices of the stops of commit 06273ee
+      * - Reset pMOS on the comparator's regenerative sources (not kept)
+        - the three stopped decks
+        - carried ss, 0.8 V; stopped ss, 0.6 V at 56.5815 us and sf, 0.6 V at 50.5345 us
+        - reset devices on the comparator's regenerative sources

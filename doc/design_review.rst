@@ -156,7 +156,7 @@ A clean-clone sign-off run of the drawn and extracted array at every corner was 
      - The pattern stopped at ss, 0.6 V (8.00524 us) and sf, 0.6 V (52.53 us) with a NaN solution, after one Newton attempt diverged on weakly held nodes and every retry inherited it
      - serious
      - Remedies are judged on every whole-macro deck at every corner; a run still stopped after three recorded remedies stays pending with a stand-in outside CI
-     - every whole-macro run of CI; project row address_flips at ss; remedy table in the design notes; stand-in runs of ``make pattern_standin`` at ss and sf, 0.6 and 0.8 V, all to their end with no bit wrong; remedies judged so far: keeper order, gear (open)
+     - every whole-macro run of CI; project row address_flips at ss; remedy table in the design notes; stand-in runs of ``make pattern_standin`` at ss and sf, 0.6 and 0.8 V, all to their end with no bit wrong; three remedies judged (keeper order, gear, a reset pMOS on the comparator's regenerative sources), none carrying every deck, so the pattern and write-window rows stand as ``tool:`` rows with the stand-in recorded (open)
    * - R23
      - sense_timing missed at ss and sf because one cell's log-normal read current spreads the ratio upward
      - serious
