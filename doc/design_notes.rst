@@ -829,7 +829,7 @@ Reset devices on the comparator's regenerative sources (not kept)
         - 350.3 / 388.4
         - 352.7 / 392.6
 
-   Both 0.6 V stops moved rather than went away, so the remedy fails on the whole set without the other decks being run. The reset also lowered the early differential at every corner, since SR and SV now start the decision a threshold higher and dump more charge into the branches, and it added current to every idle comparator. It was not kept. With the keeper order, gear and these reset devices, three remedies have been judged on the whole-macro decks, and ``xmu=0.45`` stopped the ss, 0.6 V deck as well. The pattern and write-window rows therefore stand as ``tool:`` rows: ngspice retries a failed time step from the last iterate of the diverged Newton attempt and the kit's PSP model has no voltage limiting, so one diverging attempt leaves every retry NaN and the run ends at a step of 1.25e-19 s. The stand-in runs of ``make pattern_standin`` on the netlist of the sign-off run (entry above) stand in for them.
+   Both 0.6 V stops moved rather than went away, so the remedy fails on the whole set without the other decks being run. The reset also lowered the early differential at every corner and added current to every idle comparator; the levels of SR and SV were not probed in these runs. It was not kept.
 
 Remedies judged on the whole-macro decks
    This table gathers the remedies tried against the stops of the extracted-array netlists, with the entries that hold each run's end time and CPU.
@@ -857,3 +857,5 @@ Remedies judged on the whole-macro decks
         - the three stopped decks
         - carried ss, 0.8 V; stopped ss, 0.6 V at 56.5815 us and sf, 0.6 V at 50.5345 us
         - reset devices on the comparator's regenerative sources
+
+   No remedy carried every deck. The pattern and write-window rows therefore stand as ``tool:`` rows: ngspice retries a failed time step from the last iterate of the diverged Newton attempt and the kit's PSP model has no voltage limiting, so one diverging attempt leaves every retry NaN and the run ends at a step of 1.25e-19 s. The runs of ``make pattern_standin`` on the netlist of the sign-off run (entry on the stand-in pattern runs) stand in for them.
