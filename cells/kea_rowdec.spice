@@ -152,4 +152,14 @@ xnr15n1 rown15 pa3 nr15   vss  sg13_lv_nmos w=0.3u  l=0.13u
 xnr15n2 nr15   pb3 vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
 xpr15i  row15  rown15 vdda vdda sg13_lv_pmos w=0.3u  l=0.13u
 xnr15i  row15  rown15 vss  vss  sg13_lv_nmos w=0.15u l=0.13u
+
+* predecode wire, each line along 16 rows of 2.70 um
+xwpa0 pa0 vss kea_wire um=43.2
+xwpa1 pa1 vss kea_wire um=43.2
+xwpa2 pa2 vss kea_wire um=43.2
+xwpa3 pa3 vss kea_wire um=43.2
+xwpb0 pb0 vss kea_wire um=43.2
+xwpb1 pb1 vss kea_wire um=43.2
+xwpb2 pb2 vss kea_wire um=43.2
+xwpb3 pb3 vss kea_wire um=43.2
 .ends kea_rowdec

@@ -40,6 +40,10 @@ xnc5l vss  d5   vss  vss  sg13_lv_nmos w=0.9u  l=0.13u
 xpc7l vdda d7   vdda vdda sg13_lv_pmos w=0.45u l=0.13u   $ four row-driver NANDs
 xnc7l vss  d7   vss  vss  sg13_lv_nmos w=1.05u l=0.13u
 
+* replica wire, the same estimates as the lines copied
+xwd5  d5   vss  kea_wire um=43.2   $ predecode line along 16 rows of 2.70 um
+xwd6  d6   vss  kea_wire um=20     $ row select across the row driver
+
 * WLEN, falls at once with CK
 xpe1 wlenn ck  vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 xpe2 wlenn d10 vdda vdda sg13_lv_pmos w=0.15u l=0.13u

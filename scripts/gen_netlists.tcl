@@ -93,9 +93,39 @@ append text "xrep rblr pre [join [names rwl $rows]] [join [names foot $rows]] vd
 append text "\n* columns\n"
 foreach column [range $columns] {
     append text "xpre$column rbl$column pre vdda kea_precharge\n"
-    append text "xwd$column d${column}q weq wbl$column wblb$column vdda vss kea_wdrv\n"
+    append text "xwd$column d${column}q weq ck ckb wbl$column wblb$column vdda vss kea_wdrv\n"
     append text "xsa$column rbl$column vref sae sq$column sqb$column vdda vss kea_sense\n"
     append text "xls$column sq$column sqb$column q$column vddh vss kea_lshift\n"
+}
+
+# Estimated wire loads. The data registers, write drivers and comparators sit
+# in their columns, the address registers and the timing block at the foot of
+# the decoder. Lengths in um from the drawn cell of 7.04 x 2.70 um.
+set columns_um [expr {$columns * 7.04}]
+set rows_um    [expr {$rows * 2.70}]
+set wires [list \
+    ck   [expr {$columns_um + $rows_um}] "16 data registers and write drivers, then the decoder" \
+    ckb  [expr {$columns_um + $rows_um}] "as CK" \
+    weq  $columns_um "timing block and 16 write drivers" \
+    pre  $columns_um "16 precharge devices and the replica" \
+    sae  $columns_um "16 comparators" \
+    vref $columns_um "16 comparators" \
+    w1   $rows_um    "16 row drivers" \
+    w2   $rows_um    "16 row drivers" \
+    r1   $rows_um    "16 row drivers" \
+    r2   $rows_um    "16 row drivers" \
+    rblr $rows_um    "16 replica rows"]
+foreach row [range $rows] {
+    lappend wires row$row 20 "across the row driver, 30 devices at the 2.70 um row pitch"
+}
+foreach column [range $columns] {
+    lappend wires sq$column 12 "comparator height at the 7.04 um column pitch"
+    lappend wires sqb$column 12 "as sq$column"
+}
+append text "\n* wire loads, lengths in um\n"
+foreach {net length note} $wires {
+    set name xw$net
+    append text [format "%-7s %-8s vss kea_wire um=%-6s \$ %s\n" $name $net [format %.1f $length] $note]
 }
 append text ".ends kea_core\n"
 

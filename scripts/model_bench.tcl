@@ -183,7 +183,7 @@ xrow0 row0 w1 w2 r1 r2 wwl0 rwl0 foot0 vvdd0 vdda 0 kea_rowdrv
 xrep rblr pre [join [kea::model::names rwl]] [join [kea::model::names foot]] vdda 0 kea_replica
 
 * columns
-[repeat 0 15 "xwd@ 0 0 wbl@ wblb@ vdda 0 kea_wdrv\nxpre@ rbl@ pre vdda kea_precharge\nxsa@ rbl@ vref sae sq@ sqb@ vdda 0 kea_sense\nxls@ sq@ sqb@ q@ vddh 0 kea_lshift\ncq@ q@ 0 10f\n"]
+[repeat 0 15 "xwd@ 0 0 ck ckb wbl@ wblb@ vdda 0 kea_wdrv\nxpre@ rbl@ pre vdda kea_precharge\nxsa@ rbl@ vref sae sq@ sqb@ vdda 0 kea_sense\nxls@ sq@ sqb@ q@ vddh 0 kea_lshift\ncq@ q@ 0 10f\n"]
 * stored data and latch start
 "
     for {set row 0} {$row < 16} {incr row} {
