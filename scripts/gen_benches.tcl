@@ -165,7 +165,7 @@ proc deck {title operations body {supply ""} {reference ""} {start 1}} {
 # ran through with a charge tolerance of 1e-15 C at twice the timepoints.
 # The pattern and unique benches keep the default, since twice their cost
 # does not fit CI and both run through without it.
-set tight {access model_access disturb standby pattern_tight}
+set tight {access model_access disturb standby standby_write pattern_tight}
 
 proc solve {end name} {
     global tight
@@ -368,18 +368,43 @@ write_file disturb.expect $text
 # A write and a read at 0.6 V set every register and latch. The clock then
 # stops low, VDDA and VREF fall to their retention levels, and both supplies
 # are averaged over the last 5 us of 20 us.
-set operations [list {write 3 0x5A5A} {read 3 0x5A5A} idle]
 set supply    "vdda vdda 0 pwl(0 0.6 3u 0.6 4u {vdd})"
 set reference "vref vref_s 0 pwl(0 0.45 3u 0.45 4u {vdd-0.15})"
-set body "\n.save v(vdda) v(vddh) i(vdda) i(vddh) v(q0) v(q1)\n[solve 24u standby]"
-append body "meas tran i_vdda avg i(vdda) from=19u to=24u\n"
-append body "meas tran i_vddh avg i(vddh) from=19u to=24u\n"
-append body "let i_vdda_na = -i_vdda * 1e9\nlet i_vddh_na = -i_vddh * 1e9\n"
-append body "let i_standby_na = i_vdda_na + i_vddh_na\n"
-append body "echo \"i_vdda_na = \$&i_vdda_na\"\necho \"i_vddh_na = \$&i_vddh_na\"\n"
-append body "echo \"i_standby_na = \$&i_standby_na\"\n.endc\n"
+
+proc standby_body {name} {
+    set body "\n.save v(vdda) v(vddh) i(vdda) i(vddh) v(q0) v(q1) v(wbl0) v(wblb0)\n[solve 24u $name]"
+    append body "meas tran i_vdda avg i(vdda) from=19u to=24u\n"
+    append body "meas tran i_vddh avg i(vddh) from=19u to=24u\n"
+    append body "let i_vdda_na = -i_vdda * 1e9\nlet i_vddh_na = -i_vddh * 1e9\n"
+    append body "let i_standby_na = i_vdda_na + i_vddh_na\n"
+    append body "echo \"i_vdda_na = \$&i_vdda_na\"\necho \"i_vddh_na = \$&i_vddh_na\"\n"
+    append body "echo \"i_standby_na = \$&i_standby_na\"\n.endc\n"
+    return $body
+}
+
+set operations [list {write 3 0x5A5A} {read 3 0x5A5A} idle]
 write_file standby.sp [deck "kea_lowrail standby: both supplies idle at the retention level" \
-    $operations $body $supply $reference]
+    $operations [standby_body standby] $supply $reference]
+
+# Retention entered after a write. The registered WE stays 1 with the clock
+# stopped, and the other 15 rows hold the complement of the written word, so
+# a bitline left driven would leak through every access device of its column.
+set word 0x5A5A
+set complement [expr {$word ^ 0xFFFF}]
+set body "\n* start data, every row the complement of the written word\n"
+foreach row [range $rows] {
+    set line ".ic"
+    foreach column [range $bits] {
+        set cell xarray.xr${row}c$column
+        set one [expr {($complement >> $column) & 1}]
+        append line " v($cell.q)=[expr {$one ? "{vdd}" : 0}] v($cell.qb)=[expr {$one ? 0 : "{vdd}"}]"
+    }
+    append body "$line\n"
+}
+append body [standby_body standby_write]
+set operations [list [list write 3 $word] [list read 3 $word] [list write 3 $word] idle]
+write_file standby_write.sp [deck "kea_lowrail standby_write: retention entered after a write" \
+    $operations $body $supply $reference 0]
 
 # ============================================================================
 # read_energy
