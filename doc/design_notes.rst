@@ -859,3 +859,76 @@ Remedies judged on the whole-macro decks
         - reset devices on the comparator's regenerative sources
 
    No remedy carried every deck. The pattern and write-window rows therefore stand as ``tool:`` rows: ngspice retries a failed time step from the last iterate of the diverged Newton attempt and the kit's PSP model has no voltage limiting, so one diverging attempt leaves every retry NaN and the run ends at a step of 1.25e-19 s. The runs of ``make pattern_standin`` on the netlist of the sign-off run (entry on the stand-in pattern runs) stand in for them.
+
+Nodes held by leakage alone
+   Every block was read phase by phase (precharge, read, write, idle with the clock stopped low, the ramp to 0.4 V and retention) for nodes that have no conducting path to a rail or to a driven node. The table lists them with what holds them now. Two-input gates have their stack node between two off devices whenever both inputs turn them off, and each such node is listed once by block. The write bitlines were the nodes that the diverging-terminal diagnosis named during reads, and they are the ones that changed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node
+        - Phase
+        - Held now
+        - Why it stays so
+      * - WBL, WBLB (16 columns)
+        - read
+        - tied to ground by a minimum nMOS while CK is high and WE is 0
+        - held, changed
+      * - WBL, WBLB (16 columns)
+        - idle, ramp, retention
+        - floating, at the level the last access left, moving toward the level where the cells' leakage balances
+        - a hold at either rail puts the access devices of every cell holding the other value on a full VDS, which costs standby (the static driver drew 388.6 nA nominal and 417.4 to 431.3 nA in five mismatch samples at ff, 0.4 V)
+      * - NEN of the write driver
+        - read
+        - through its conducting data nMOS to a held bitline
+        - held, changed
+      * - NEN of the write driver
+        - idle, ramp, retention
+        - floating
+        - tied to ground it would pull one bitline of every column to ground through the conducting data nMOS
+      * - PEN of the write driver
+        - every phase but a write
+        - pulled to ground by a minimum nMOS
+        - held
+      * - write driver stack nodes (NAND, NOR, pull-down enable)
+        - idle, when both devices are off
+        - floating, between two off devices
+        - two-input gate stack node
+      * - VVDD of the row being written
+        - write, WWL high
+        - floating, by design
+        - the write relies on it
+      * - bit cell read-stack node (cells whose QBB is 0, unaccessed rows)
+        - every phase but a read of that row
+        - floating, between the off RWL device and the off data device
+        - a pMOS from each such node to VDDA was tried on an earlier netlist and the node still diverged (8,700 V); a device in every cell also grows the drawn cell
+      * - RBL of a column reading 0
+        - read, after PRE rises
+        - floating at its precharged level, dynamic by design
+        - a precharged bitline that the accessed cell leaves alone
+      * - comparator regenerative sources SR, SV
+        - idle and precharge (SAE low)
+        - through a regenerative nMOS passing a high level from OUTR or OUTV
+        - a minimum reset pMOS on each was tried and not kept (entry on the reset devices)
+      * - comparator SR latch stack nodes QM, QBM
+        - when both devices are off
+        - floating
+        - two-input gate stack node
+      * - register keeper stack nodes PM, NM (master) and PS, NS (slave)
+        - the half of the clock period in which the keeper's clock device is off, one node of each pair
+        - floating, between the off clock device and the off data device
+        - the clock devices sit at the rails, so each node is tied to its rail while its latch holds
+      * - decoder and row-driver NAND stack nodes
+        - when both devices are off (every unselected row, and W1, W2, R1 or R2 low)
+        - floating
+        - two-input gate stack node
+      * - timing block NAND and NOR stack nodes (WLEN, W1, W2, R1, R2)
+        - when both devices are off
+        - floating
+        - two-input gate stack node
+      * - controller inputs of the test mux (CA, CD, CWE)
+        - normal mode
+        - held by the controller's outputs in reset
+        - held
+
+   The supplies, every row line (WWL, RWL, FOOT, the header gate), PRE, SAE, WLEN, CK, CKB, the registers' storage nodes and every output are driven in every phase. With the clock stopped low after a write, the registered WE stays 1 and the write driver's NAND keeps WDEN high, so the drivers release both bitlines exactly as after a read.
