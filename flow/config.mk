@@ -19,7 +19,7 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # Liberty's fanout limit of 8 also binds the clock tree
 export CTS_CLUSTER_SIZE  = 8
-export CTS_BUF_DISTANCE  = 100
+export CTS_BUF_DISTANCE  = 50
 
 # tracks on the cells' grid, lighter layer adjustment
 export MAKE_TRACKS   = $(KEA_ROOT)/flow/make_tracks.tcl
