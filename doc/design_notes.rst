@@ -859,3 +859,48 @@ Remedies judged on the whole-macro decks
         - reset devices on the comparator's regenerative sources
 
    No remedy carried every deck. The pattern and write-window rows therefore stand as ``tool:`` rows: ngspice retries a failed time step from the last iterate of the diverged Newton attempt and the kit's PSP model has no voltage limiting, so one diverging attempt leaves every retry NaN and the run ends at a step of 1.25e-19 s. The runs of ``make pattern_standin`` on the netlist of the sign-off run (entry on the stand-in pattern runs) stand in for them.
+
+Solid words in the March C- run
+   March C- on solid words writes every bit of a word alike, so a short between two bit columns (RBL7 and RBL8, or D7 and D8 in the test multiplexer) and a coupling fault between two bits of one word passed. The controller now repeats the whole March C- over the word backgrounds 0x0000, 0x5555, 0x3333, 0x0F0F and 0x00FF, each with its complement. This is the repetition over data backgrounds that the abstract of "March tests for word-oriented memories" (A. J. van de Goor and I. B. S. Tlili, Design, Automation and Test in Europe, 1998) gives as the traditional test of a word-oriented memory. Any two bit positions differ in at least one bit of their index, so every pair of columns holds opposite values in at least one of these backgrounds. The two retention pauses stay in the first background, and the sequence up to the second pause is unchanged. On a read the D pins carry the expected word, which travels to the compare with its address. A Yosys synthesis with the typical Liberty gives 67 registers, 306 cells and 5,586 um² against 34 registers and 2,983 um² before, since D and its staged copy are now 16 distinct bits each.
+
+Unknown reads taken as a match
+   The compare used ``!=``, so a read of X (the model's array after VDDA fell below its retention voltage) was no mismatch, and such a run ended with FAIL low and DONE high. The compare now uses the case inequality ``!==``, which Icarus evaluates as a mismatch on any unknown bit. Yosys 0.69 (``read_slang``, ``synth``, ``abc`` with the typical Liberty) maps the controller with either operator to the same cells, so the gates are unchanged.
+
+Write register held through the first pause
+   The March bench stopped the clock after edge 16, the capture of the last write of up(w0), and checked the controller's WE pin, which was already low while the macro's own WE register held 1 through the 0.4 V pause. The controller launches an uncompared read after each element, so the bench now stops after the edge that captures it, edge 17 from the first START and edge 33 from the second, and checks the model's registered write enable there. With five backgrounds, DONE rises at edge 753 from the third START.
+
+Cases of the March bench and the code they guard
+   Each new case of ``march_bench`` was shown to fail once by a temporary edit of the controller on commit 33794c3, which was then reverted. The runs were Icarus runs of ``make march_bench`` around the behavioural model. The table below gives each edit and what the bench printed for the cases it guards.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cases
+        - Temporary edit
+        - Printed
+      * - D7 shorted to D8, RBL7 shorted to RBL8, coupling from bit 4 to bit 5 of word 9
+        - every background solid (0x0000)
+        - "FAIL not asserted at the compare of the faulty word" and "FAIL or FAIL_ADDR not held to the end" in all three, and "FAIL_ADDR wrong at the first mismatch" in the coupling case; every run also printed "accesses differ from March C-" (33 failures)
+      * - first and second pause below the retention voltage
+        - compare with ``!=``
+        - "FAIL not asserted at the compare of the faulty word" and "FAIL or FAIL_ADDR not held to the end" in both (4 failures)
+      * - words 5 and 10 stuck at 1
+        - FAIL_ADDR written at every mismatch
+        - "FAIL or FAIL_ADDR not held to the end", also in the two shorts and the two pauses below the retention voltage (5 failures)
+      * - START during up(w0), in the third background and after DONE
+        - START accepted in every phase
+        - "the macro's write register high at the stop" after edges 17 and 759, "DONE not asserted at the last compare", "accesses differ from March C-", "a write outside an element", "DONE low at the end" and "FAIL on a fault-free memory" (7 failures)
+      * - TM dropped in the third background
+        - background counter left out of the reset, with a start value for Icarus
+        - "the macro's write register high at the stop after edge 33 of segment 2", "DONE before the last compare", "accesses differ from March C-" and "a write outside an element", in this case alone (4 failures)
+      * - stops after edges 17 and 33, every run
+        - WE left as it was outside an element
+        - "the macro's write register high at the stop" after edge 17 and after edge 33, and "a write outside an element", in every run (86 failures)
+
+   The planted fault that takes FAIL_ADDR from the A pins still applies with ``patch -p1`` after its context was moved, and its run printed "FAIL_ADDR wrong at the first mismatch" and "FAIL or FAIL_ADDR not held to the end" for words 0 and 15 stuck at 1 from up(r0) (4 failures).
+
+Clock root buffer over its fanout limit
+   With 67 registers on the gated clock, the stock flow with a buffer distance of 100 um let the root buffer of the tree drive 16 leaf buffers, against the fanout limit of 8 in the kit's Liberty, and the new fanout row read one violator. The clock tree stage alone was rerun on the placed design at other distances. At 70 um the largest fanout of a clock buffer was 8, and at 50 and 30 um it was 5. The flow now uses 50 um, and its run on commit 3986528 (``signoff sim`` of the flow bench, routed layout) read no slew, capacitance or fanout violator.
+
+Density rules on the controller block
+   The platform's KLayout deck, run on one thread on the final GDS of the controller, gave 15 markers on commit f9e13fe and again on commit 3986528, all of them density rules (AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d). With the deck's density rules turned off it gave none. These rules bound the global density of a chip and its coverage in 800 um windows after fill, which a 176 um block alone cannot meet, so the flow counts them apart and prints them in a stretch row.
