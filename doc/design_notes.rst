@@ -862,17 +862,6 @@ Remedies judged on the whole-macro decks
 
 Nodes held by leakage alone
    Every block was read phase by phase (precharge, read, write, idle with the clock stopped low, the ramp to 0.4 V and retention) for nodes that have no conducting path to a rail or to a driven node. The table lists them with what holds them now. Two-input gates have their stack node between two off devices whenever both inputs turn them off, and each such node is listed once by block. The write bitlines were the nodes that the diverging-terminal diagnosis named during reads, and they are the ones that changed.
-Solid words in the March C- run
-   March C- on solid words writes every bit of a word alike, so a short between two bit columns (RBL7 and RBL8, or D7 and D8 in the test multiplexer) and a coupling fault between two bits of one word passed. The controller now repeats the whole March C- over the word backgrounds 0x0000, 0x5555, 0x3333, 0x0F0F and 0x00FF, each with its complement. This is the repetition over data backgrounds that the abstract of "March tests for word-oriented memories" (A. J. van de Goor and I. B. S. Tlili, Design, Automation and Test in Europe, 1998) gives as the traditional test of a word-oriented memory. Any two bit positions differ in at least one bit of their index, so every pair of columns holds opposite values in at least one of these backgrounds. The two retention pauses stay in the first background, and the sequence up to the second pause is unchanged. On a read the D pins carry the expected word, which travels to the compare with its address. A Yosys synthesis with the typical Liberty gives 67 registers, 306 cells and 5,586 um² against 34 registers and 2,983 um² before, since D and its staged copy are now 16 distinct bits each.
-
-Unknown reads taken as a match
-   The compare used ``!=``, so a read of X (the model's array after VDDA fell below its retention voltage) was no mismatch, and such a run ended with FAIL low and DONE high. The compare now uses the case inequality ``!==``, which Icarus evaluates as a mismatch on any unknown bit. Yosys 0.69 (``read_slang``, ``synth``, ``abc`` with the typical Liberty) maps the controller with either operator to the same cells, so the gates are unchanged.
-
-Write register held through the first pause
-   The March bench stopped the clock after edge 16, the capture of the last write of up(w0), and checked the controller's WE pin, which was already low while the macro's own WE register held 1 through the 0.4 V pause. The controller launches an uncompared read after each element, so the bench now stops after the edge that captures it, edge 17 from the first START and edge 33 from the second, and checks the model's registered write enable there. With five backgrounds, DONE rises at edge 753 from the third START.
-
-Cases of the March bench and the code they guard
-   Each new case of ``march_bench`` was shown to fail once by a temporary edit of the controller on commit 33794c3, which was then reverted. The runs were Icarus runs of ``make march_bench`` around the behavioural model. The table below gives each edit and what the bench printed for the cases it guards.
 
    .. list-table::
       :header-rows: 1
@@ -943,6 +932,22 @@ Cases of the March bench and the code they guard
         - held
 
    The supplies, every row line (WWL, RWL, FOOT, the header gate), PRE, SAE, WLEN, CK, CKB, the registers' storage nodes and every output are driven in every phase. With the clock stopped low after a write, the registered WE stays 1 and the write driver's NAND keeps WDEN high, so the drivers release both bitlines exactly as after a read.
+
+Solid words in the March C- run
+   March C- on solid words writes every bit of a word alike, so a short between two bit columns (RBL7 and RBL8, or D7 and D8 in the test multiplexer) and a coupling fault between two bits of one word passed. The controller now repeats the whole March C- over the word backgrounds 0x0000, 0x5555, 0x3333, 0x0F0F and 0x00FF, each with its complement. This is the repetition over data backgrounds that the abstract of "March tests for word-oriented memories" (A. J. van de Goor and I. B. S. Tlili, Design, Automation and Test in Europe, 1998) gives as the traditional test of a word-oriented memory. Any two bit positions differ in at least one bit of their index, so every pair of columns holds opposite values in at least one of these backgrounds. The two retention pauses stay in the first background, and the sequence up to the second pause is unchanged. On a read the D pins carry the expected word, which travels to the compare with its address. A Yosys synthesis with the typical Liberty gives 67 registers, 306 cells and 5,586 um² against 34 registers and 2,983 um² before, since D and its staged copy are now 16 distinct bits each.
+
+Unknown reads taken as a match
+   The compare used ``!=``, so a read of X (the model's array after VDDA fell below its retention voltage) was no mismatch, and such a run ended with FAIL low and DONE high. The compare now uses the case inequality ``!==``, which Icarus evaluates as a mismatch on any unknown bit. Yosys 0.69 (``read_slang``, ``synth``, ``abc`` with the typical Liberty) maps the controller with either operator to the same cells, so the gates are unchanged.
+
+Write register held through the first pause
+   The March bench stopped the clock after edge 16, the capture of the last write of up(w0), and checked the controller's WE pin, which was already low while the macro's own WE register held 1 through the 0.4 V pause. The controller launches an uncompared read after each element, so the bench now stops after the edge that captures it, edge 17 from the first START and edge 33 from the second, and checks the model's registered write enable there. With five backgrounds, DONE rises at edge 753 from the third START.
+
+Cases of the March bench and the code they guard
+   Each new case of ``march_bench`` was shown to fail once by a temporary edit of the controller on commit 33794c3, which was then reverted. The runs were Icarus runs of ``make march_bench`` around the behavioural model. The table below gives each edit and what the bench printed for the cases it guards.
+
+   .. list-table::
+      :header-rows: 1
+
       * - Cases
         - Temporary edit
         - Printed
