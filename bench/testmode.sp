@@ -13,9 +13,9 @@ kea_lowrail testmode: March C- controller netlist driving the whole macro
 * ============================================================================
 * VDDA and VREF drop to their retention levels in the first pause, with the
 * clock stopped low and VDDH held.
-vdda  vdda   0 pwl(0 {vdd}      {19*per} {vdd}      {21*per} {vret}      {31*per} {vret}      {33*per} {vdd})
+vdda  vdda   0 pwl(0 {vdd}      {20*per} {vdd}      {22*per} {vret}      {32*per} {vret}      {34*per} {vdd})
 vddh  vddh   0 {vddh}
-vref  vref_s 0 pwl(0 {vdd-0.15} {19*per} {vdd-0.15} {21*per} {vret-0.15} {31*per} {vret-0.15} {33*per} {vdd-0.15})
+vref  vref_s 0 pwl(0 {vdd-0.15} {20*per} {vdd-0.15} {22*per} {vret-0.15} {32*per} {vret-0.15} {34*per} {vdd-0.15})
 rref  vref_s vref 10k
 
 * ============================================================================
@@ -61,10 +61,11 @@ cq15 q15 0 10f
 * ============================================================================
 * Tester
 * ============================================================================
-* clock, 18 cycles up to edge 16 of up(w0), stopped low through the pause,
-* then 33 cycles from the restart to edge 32 of up(r0,w1)
-vclk1  clk_a  0      pulse(0 {vddh} {0.5*per}  1n 1n {0.5*per-1n} {per} 18)
-vclk2  clk_s  clk_a  pulse(0 {vddh} {34.5*per} 1n 1n {0.5*per-1n} {per} 33)
+* clock, 19 cycles up to edge 17, which captures the uncompared read after
+* up(w0), stopped low through the pause, then 33 cycles from the restart to
+* edge 32 of up(r0,w1). The macro's WE register holds 0 through the pause.
+vclk1  clk_a  0      pulse(0 {vddh} {0.5*per}  1n 1n {0.5*per-1n} {per} 19)
+vclk2  clk_s  clk_a  pulse(0 {vddh} {35.5*per} 1n 1n {0.5*per-1n} {per} 33)
 rclk   clk_s  clk    1k
 
 * TM and START change 50 ns after a rising edge. The first edge after the
@@ -73,7 +74,7 @@ rclk   clk_s  clk    1k
 vtm    tm_s    0 pwl(0 0 {0.5*per+50n} 0 {0.5*per+51n} {vddh})
 rtm    tm_s    tm 1k
 vstart start_s 0 pwl(0 0 {1.5*per+50n} 0 {1.5*per+51n} {vddh} {2.5*per+50n} {vddh} {2.5*per+51n} 0
-+                    {34.5*per+50n} 0 {34.5*per+51n} {vddh} {35.5*per+50n} {vddh} {35.5*per+51n} 0)
++                    {35.5*per+50n} 0 {35.5*per+51n} {vddh} {36.5*per+50n} {vddh} {36.5*per+51n} 0)
 rstart start_s start 1k
 
 * ============================================================================
@@ -247,9 +248,12 @@ aflag [dfail] [fail_pin] flag_out
 .save v(clk) v(vdda) v(vddh) v(vref) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4)
 + v(rbl5) v(rbl6) v(rbl7) v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15)
-+ v(fail_pin)
++ v(fail_pin) v(xdut.weq)
 
-.tran 1n {67.25*per} 0 100n
+* registered WE through the pause, 0 after the capturing edge
+.meas tran weq_pause max v(xdut.weq) from={21*per} to={33*per}
+
+.tran 1n {68.25*per} 0 100n
 .control
 run
 rusage time
