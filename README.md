@@ -9,10 +9,13 @@ The bit cell has ten transistors. A four-transistor read buffer touches the stor
 ```
  pins (1.2 V)   test mux      input buffers    input registers   row decoder   row drivers
  CLK A D WE ──► (VDDH, TM) ─► (VDDH to VDDA) ─► (VDDA, CLK rise) ─► (NAND) ────► WWL RWL FOOT header
-                                                                                      │
- Q[15:0] ◄── level shifters ◄── SR latches ◄── StrongARM sense ◄── RBL ◄── 16 x 16 10T array
-             (VDDA to VDDH)                        ▲                          ▲
- VREF ─────────────────────────────────────────────┘        replica column ──┘ write drivers
+                   ▲                                                                  │
+ TM START ──► March C- controller (VDDH)                                              ▼
+ DONE FAIL ◄─ FAIL_ADDR   ▲                                                  16 x 16 10T array
+                          │                                                  ▲            ▲
+ Q[15:0] ◄── level shifters ◄── SR latches ◄── clocked comparators ◄── RBL ──┘            │
+             (VDDA to VDDH)                         ▲                 replica column   write drivers
+ VREF ──────────────────────────────────────────────┘
 ```
 
 ## 2. Ports and timing
@@ -23,7 +26,11 @@ The pins are listed in the table below. Digital pins use VDDH levels.
 |---|---|---|
 | CLK | in | every rising edge starts one access |
 | A[3:0], D[15:0], WE | in | address, write data and write enable, registered at the rising CLK edge |
-| TM | in | test mode, the controller drives A, D and WE while TM is 1 |
+| TM | in | test mode, the controller drives A, D and WE while TM is 1, and is held in reset while TM is 0 |
+| START | in | starts the March C- run, and resumes it after each retention pause |
+| DONE | out | test run complete |
+| FAIL | out | at least one read of the test mismatched or was unknown (sticky) |
+| FAIL_ADDR[3:0] | out | address of the first mismatch |
 | Q[15:0] | out | read data, held until the next read |
 | VREF | in | read reference, VDDA - 0.15 V, decoupled by 1 pF inside the macro |
 | VDDA | supply | array and periphery, 0.6 to 0.8 V, 0.4 V in retention |
@@ -66,13 +73,14 @@ The rows that are not met, the test-mode bench, which is built but gave no figur
 
 ## 4. Tools
 
-The project needs ngspice, Magic, Netgen, Tcl 8.6 with tcltest, Python 3 with the klayout module (for the layout pictures), Icarus Verilog (the controller's testbenches), Yosys with its built-in slang front end and OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME` (the controller's flow), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the machine and is not part of this project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+The project needs ngspice, Magic, Netgen, Tcl 8.6 with tcltest and tcllib, Python 3 with the klayout module (for the layout pictures) and matplotlib (for the datasheet plots, installed into `build/venv` by `make plots`), Icarus Verilog (the controller's testbenches), Yosys with its built-in slang front end, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME` and KLayout (the controller's flow and its DRC), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the machine and is not part of this project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Scripts are Tcl, except the two plotting scripts, which are Python because Tcl here has no plotting.
 
 ## 5. Setup and use
 
-The whole-macro pattern at the typical corner, with its table:
+The main job, the whole-macro pattern at the typical corner with its table, and the tests (the tcltest suite, then `signoff run` on every configuration in `signoff/`):
 
     make pattern
+    make test
 
 The March C- controller's testbenches in Icarus, and the controller through the stock flow (into `build/flow`):
 
@@ -80,12 +88,12 @@ The March C- controller's testbenches in Icarus, and the controller through the 
     make reset_test
     make flow
 
-Runs kept outside the sign-off run because of their length: the whole macro in test mode with the controller's gates in d_cosim at ss and ff, the pattern at ss and sf with a tight charge tolerance where the sign-off run stops, and the behavioural model's supply shmoo and whole March C- (into `doc/model_records.rst`):
+Runs kept outside the sign-off run because of their length: the whole macro in test mode with the controller's gates in d_cosim at ss and ff, the pattern at ss and sf with a tight charge tolerance, and the behavioural model's supply shmoo and whole March C- (into `doc/model_records.rst`):
 
     make testmode
     make pattern_standin
     make model_records
 
-The tests (the tcltest suite, then `signoff run` on every configuration in `signoff/`):
+The datasheet plots, from fresh runs:
 
-    make test
+    make plots
