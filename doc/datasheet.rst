@@ -6,7 +6,7 @@ kea-lowrail 256-bit sub-threshold SRAM
 
 kea-lowrail is a 256-bit static memory of 16 words of 16 bits on IHP SG13G2. The array and its periphery run from VDDA between 0.6 and 0.8 V and hold their data at 0.4 V. The pins, the test multiplexer and the March C- test controller run from VDDH at 1.2 V.
 
-The bit cell has ten transistors. Its read buffer touches the storage nodes only through gates, and a write turns off the supply of the addressed row, so the access devices win without a ratioed fight. A, D and WE are registered at the rising CLK edge in registers on VDDA. The write drivers leave both write bitlines floating between writes, so the access devices of unaddressed cells leak into no driven line. A replica column times the sense amplifiers, and level shifters bring Q up to VDDH.
+The bit cell has ten transistors. Its read buffer touches the storage nodes only through gates, and a write turns off the supply of the addressed row, so the access devices win without a ratioed fight. A, D and WE are registered at the rising CLK edge in registers on VDDA. The write drivers drive the write bitlines only while CLK is high in a write, hold them at ground while CLK is high in a read, and leave them floating while CLK is low, so in idle and retention the access devices of the cells leak into no driven line. A replica column times the sense amplifiers, and level shifters bring Q up to VDDH.
 
 2. Ports
 --------
@@ -94,18 +94,20 @@ With TM low the pins drive the array. Every rising CLK edge captures A, D and WE
 4.2 Retention
 ~~~~~~~~~~~~~
 
-To retain data, the clock is stopped low and VDDA is then lowered to 0.4 V. Before the clock restarts, VDDA must be back within its operating range. The first rising edge after the restart captures whatever A, D and WE carry, so the host must hold WE low for that edge.
+To retain data, the clock is stopped low and VDDA is then lowered to 0.4 V. The last access before the stop can be a read or a write. The write drivers drive the write bitlines only while CLK is high in a write, so with the clock low they release both bitlines, even though the registered WE stays 1 after a write. The bitlines then float toward the level at which the cells' leakage balances. Standby was simulated in both states at ff, 0.4 V, 70 C (rows standby, standby_mismatch and standby_write in the results). Before the clock restarts, VDDA must be back within its operating range. The first rising edge after the restart captures whatever A, D and WE carry, so the host must hold WE low for that edge.
 
 4.3 Test mode
 ~~~~~~~~~~~~~
 
-With TM high the controller drives A, D and WE through the test multiplexer. It runs March C- over the 16 words with the solid backgrounds 0x0000 and 0xFFFF, as follows:
+With TM high the controller drives A, D and WE through the test multiplexer. It runs March C- over the 16 words,
 
     up(w0), pause, up(r0,w1), pause, up(r1,w0), down(r0,w1), down(r1,w0), up(r0)
 
-The controller launches each access on a falling CLK edge, the array captures it at the next rising edge, and the read data is compared at the rising edge after that. FAIL is set at the compare of the first mismatching read, and FAIL_ADDR then holds its address. DONE rises at the edge of the last compare, so FAIL and FAIL_ADDR are final once DONE is high. WE is low in reset, in both pauses and after DONE.
+first with the word background 0x0000 and its complement, then again with 0x5555, 0x3333, 0x0F0F and 0x00FF and their complements, as March tests for word-oriented memories prescribe (van de Goor and Tlili, March tests for word-oriented memories). The five backgrounds make every pair of bit columns differ in some word, so a short or a coupling between two bits of one word fails. Both pauses are in the first background.
 
-A run is started by raising START. The controller samples START at falling edges and acts on a sample at 1 that follows one at 0, so START must return low before the next strobe. Edges are counted as rising CLK edges after the falling edge that samples the strobe, and that edge's access is captured at edge 1. The counts are given in the table below.
+The controller launches each access on a falling CLK edge, the array captures it at the next rising edge, and the read data is compared at the rising edge after that. FAIL is set at the compare of the first read that mismatches or reads an unknown level, and FAIL_ADDR then holds its address. DONE rises at the edge of the last compare, so FAIL and FAIL_ADDR are final once DONE is high. WE is low in reset, after each element, in both pauses and after DONE.
+
+A run is started by raising START. The controller samples START at falling edges and acts on a sample at 1 that follows one at 0, so START must return low before the next strobe. A strobe during a run or after DONE is ignored. Edges are counted as rising CLK edges after the falling edge that samples the strobe, and that edge's access is captured at edge 1. The counts are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -114,20 +116,20 @@ A run is started by raising START. The controller samples START at falling edges
      - From
      - Last counted edge
      - State after it
-   * - up(w0)
+   * - up(w0), then one uncompared read
      - first START
-     - 16
-     - first pause, all words 0x0000
-   * - up(r0,w1)
+     - 17
+     - first pause, all words 0x0000, the macro's WE register at 0
+   * - up(r0,w1), then one uncompared read
      - second START
-     - 32
-     - second pause, all words 0xFFFF
-   * - up(r1,w0) to up(r0)
+     - 33
+     - second pause, all words 0xFFFF, the macro's WE register at 0
+   * - up(r1,w0) to up(r0), then the four other backgrounds
      - third START
-     - 113
+     - 753
      - DONE high, FAIL and FAIL_ADDR final
 
-At each pause the controller issues only reads with WE low and compares none of them. The tester stops the clock low after the counted edge, lowers VDDA to 0.4 V, restores it, restarts the clock and strobes START. The first pause retains all zeros and the second all ones, and a word that lost its data is reported by the read that follows in the next element. TM low at any time resets the controller, and a new run then needs a new START.
+The whole test takes 803 counted edges, and with the edge that samples each START 806 rising edges, about 806 us at a 1 us period, plus the two pauses. At each pause the controller issues only reads with WE low and compares none of them. The tester stops the clock low after the counted edge, which captures the first of these reads, so the macro's write register holds 0 through the pause. It then lowers VDDA to 0.4 V, restores it, restarts the clock and strobes START. The first pause retains all zeros and the second all ones, and a word that lost its data is reported by the read that follows in the next element. TM low at any time resets the controller, and a new run then needs a new START.
 
 5. Results
 ----------

@@ -977,3 +977,10 @@ Clock root buffer over its fanout limit
 
 Density rules on the controller block
    The platform's KLayout deck, run on one thread on the final GDS of the controller, gave 15 markers on commit f9e13fe and again on commit 3986528, all of them density rules (AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d). With the deck's density rules turned off it gave none. These rules bound the global density of a chip and its coverage in 800 um windows after fill, which a 176 um block alone cannot meet, so the flow counts them apart and prints them in a stretch row.
+
+Write drivers left on through retention
+   The write drivers were enabled by the registered WE alone. A host that wrote and then stopped the clock low left WE at 1 in its register, so every driver held WBL and WBLB at D and not D through the whole retention, and every cell holding the complement leaked through both access devices. The standby bench changed only so that its last captured access was a write, with 15 of the 16 cells of each column holding the complement, drew 474.0 nA at ff, 0.4 V (451.4 nA from VDDA, 22.6 nA from VDDH). Each driver now gates WE with CK in a NAND (WDEN), whose output enables the pull-up, and the pull-down enable is a series stack of WE and CK, so both bitlines are released whenever CK is low. While CK is high and WE is 0, a minimum nMOS holds each bitline to ground, and NEN follows through its conducting data nMOS. An inverter of WDEN was tried first as the pull-down enable. Its off pMOS added 1.2 nA a driver at ff, 0.4 V, 70 C (DC operating point of one driver, 2.42 nA against 1.20 nA for the old driver), which raised standby to 371.1 nA and the five standby_mismatch samples to 400.2 to 406.8 nA. The series stack and 0.3 um long NOR pMOS bring the driver back to 1.22 nA.
+
+   A new project row, standby_write, runs a standby bench whose last captured access is a write of 0x5A5A to row 3, with the other 15 rows holding 0xA5A5. With the final driver (``signoff sim`` at ff, 0.4 V, extracted array, schematic periphery, five mismatch samples) it drew 359.4 to 370.7 nA (331.6 to 341.8 nA from VDDA, 26.6 to 29.0 nA from VDDH), and standby after a read drew 351.9 nA nominal and 378.5 to 391.4 nA in the five standby_mismatch samples. After a read the bitlines leave the read hold at ground and float up toward the level at which the cells' leakage balances, so standby after a read stays above standby after a write.
+
+   The gate must not delay the bitlines. In the address-flip deck at ss, 0.6 V, 0 C, the write of 0xA5A5 to row 8 after 0x5A5A to row 7 flips every bitline. Taken from CK at VDDA/2 (plain ngspice on the deck of ``signoff sim``), WBL0 reached 90% of VDDA at 17.3 ns (16.6 ns on the netlist before this change and the wire loads), WBLB0 fell to 10% at 8.9 ns (11.3 ns), and WWL8 crossed VDDA/2 at 50.8 ns (36.6 ns). The wordline now rises 33.5 ns after the bitline, against 20.0 ns, because the estimated wire loads delay WLEN through the decode replica.
