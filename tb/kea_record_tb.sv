@@ -20,7 +20,9 @@ module kea_record_tb #(
     parameter real V_RETENTION
 );
 
-    localparam int LAST = 113;
+    localparam int STOP_1 = 17;
+    localparam int STOP_2 = 33;
+    localparam int LAST   = 753;
 
     // ========================================================================
     // Controller and memory
@@ -118,10 +120,10 @@ module kea_record_tb #(
         TM = 1'b1;
         #PERIOD;
 
-        run_segment(16);
+        run_segment(STOP_1);
         counting = 1'b1;
         retain();
-        run_segment(32);
+        run_segment(STOP_2);
         retain();
         run_segment(LAST + 3);
 
