@@ -6,7 +6,7 @@ kea-lowrail 256-bit sub-threshold SRAM
 
 kea-lowrail is a 256-bit static memory of 16 words of 16 bits on IHP SG13G2. The array and its periphery run from VDDA between 0.6 and 0.8 V and hold their data at 0.4 V. The pins, the test multiplexer and the March C- test controller run from VDDH at 1.2 V.
 
-The bit cell has ten transistors. Its read buffer touches the storage nodes only through gates, and a write turns off the supply of the addressed row, so the access devices win without a ratioed fight. A, D and WE are registered at the rising CLK edge in registers on VDDA. The write drivers drive the write bitlines only while CLK is high in a write, hold them at ground while CLK is high in a read, and leave them floating while CLK is low, so in idle and retention the access devices of the cells leak into no driven line. A replica column times the sense amplifiers, and level shifters bring Q up to VDDH.
+The bit cell has ten transistors. Its read buffer touches the storage nodes only through gates, and a write turns off the supply of the addressed row, so the access devices win without a ratioed fight. A, D and WE are registered at the rising CLK edge in registers on VDDA. The write drivers drive the write bitlines only while CLK is high in a write, hold them at ground while CLK is high in a read, and leave them floating while CLK is low, so in idle and retention the access devices of the cells leak into no driven line. A replica column times the sense amplifiers, and level shifters bring Q up to VDDH. The macro contains no feedback amplifier and no self-biased block, so no stability or start-up figure applies. The sense amplifiers and the cells are regenerative latches whose state is set by the access.
 
 2. Ports
 --------
@@ -59,7 +59,7 @@ The pins of the macro are listed in the table below. Digital pins use VDDH level
 3. Timing
 ---------
 
-A, D and WE must be launched on the falling CLK edge. The input registers on VDDA are clocked a few ns behind the CLK pin, so inputs that change at the rising edge can violate their hold time. The timing rules are given in the table below.
+A, D and WE must be launched on the falling CLK edge. The 2 us period at 0.5 V rests on one pattern run at tt (row pattern_low), and no run at 0.5 V was made at a slow corner. The input registers on VDDA are clocked a few ns behind the CLK pin, so inputs that change at the rising edge can violate their hold time. The timing rules are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ A, D and WE must be launched on the falling CLK edge. The input registers on VDD
      - VDDA 0.6 to 0.8 V
      - 1 us
    * - Clock period, minimum
-     - VDDA 0.5 V
+     - VDDA 0.5 V, typical corner only
      - 2 us
    * - A, D, WE launch
      - every mode
