@@ -172,3 +172,74 @@ A clean-clone sign-off run of the drawn and extracted array at every corner was 
      - serious
      - A comparator whose early differential for a 50 mV input stands above the latch's offset (open; a double-tail comparator met it without mismatch but lost reads with mismatch and in the whole macro, and was not kept)
      - project row sense_early on the sense bench at every corner, without mismatch while it is unmet
+
+The landed netlists, benches, controller, model, flow scripts, tests and documents were then read again, one reviewer each for the circuits, the logic with its model and flow, and the documents. One finding was measured directly: the standby bench at ff, 0.4 V ending on a write. The table below keeps the twelve findings of that reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R26
+     - The write drivers were enabled by the registered WE alone, so a host that wrote and then stopped the clock low left both write bitlines driven through retention, and standby at ff, 0.4 V drew 474.0 nA against 400 nA (350.3 nA after a read)
+     - serious
+     - WE gated by CK in each write driver, so both bitlines are released whenever CLK is low
+     - project row standby_write, ff, 0.4 V, 5 mismatch samples, last access a write and the other rows holding the complement; bitline and wordline times in the design notes
+   * - R27
+     - WBL, WBLB and NEN of the tri-state write driver were held by leakage alone during reads, and the diverging-terminal diagnosis named them where the whole-macro runs stopped
+     - serious
+     - A minimum nMOS holds each write bitline to ground while CK is high and WE is 0; in idle and retention the bitlines keep their floating level, since a rail hold costs standby; every other node held by leakage alone is listed with its reason
+     - node table in the design notes; every whole-macro run of CI; standby, standby_mismatch and standby_write
+   * - R28
+     - The tester stopped the clock after the last write of up(w0), so the macro's write register held 1 through the first pause, and the March bench checked the controller's WE pin, which cannot fail there
+     - serious
+     - The tester stops the clock after the edge that captures the controller's uncompared read (17 and 33)
+     - march_bench checks the macro model's registered write enable at both pauses; the test-mode bench stops its clock at the same edges
+   * - R29
+     - March C- on solid words passes a short between two bit columns or a coupling between bits of one word
+     - serious
+     - March C- over the word backgrounds 0000, 5555, 3333, 0F0F and 00FF with their complements, the pauses in the first
+     - march_bench case with a short between two bit columns in the model instance, caught with its first failing address
+   * - R30
+     - An unknown read compared as a match, so a lost retention ended with FAIL low
+     - serious
+     - An unknown read counts as a mismatch
+     - march_bench case with the pause below the retention voltage, FAIL expected
+   * - R31
+     - Three of the model's four access terms came from a transistor deck of the whole read path, and the one computed term, the replica delay, was 35 to 45% low
+     - serious
+     - Each term from its own block deck, the replica current a DC current at a stated bias, reference times from the whole-macro access run only
+     - project row model_replica at every corner, with model_access
+   * - R32
+     - The flow's clean route counted only the detailed router's markers
+     - moderate
+     - Antenna, KLayout DRC and the slew, capacitance and fanout violators read as figures that must exist, the marker count checked against the router's log
+     - flow rows; tcltest cases of each reader with a known count, a garbled report and a missing one
+   * - R33
+     - The sense bench's RBL fell about 20 mV between its switch opening and SAE, so its stated inputs were not those at the decision
+     - serious
+     - RBL set so that the level at SAE is the stated input, which the bench prints
+     - sense bench at every corner; sense_reads, sense_early and sense_early_mismatch
+   * - R34
+     - The periphery had no wire load, and the decode replica led the last row select by 0.2 ns at ff, 0.8 V without one
+     - serious
+     - Estimated wire capacitance on every periphery net longer than one cell, in the macro, in the replica's copies and in the benches that rebuild such nets, from one shared list of lengths
+     - project row decode_lead at every corner at 0.6 and 0.8 V; every whole-macro row, pins, sense_margin and sense_timing
+   * - R35
+     - The level-shifter row held sf while ss, 0 C with VDDH 1.32 V was slower, and its bench drove the shifter from an inverter
+     - moderate
+     - The bench drives the shifter from the comparator's SR latch, and the row holds ss with VDDH 1.32 V as well
+     - lshift_delay at ss and sf
+   * - R36
+     - Worst picks tested in one order only, failure tests passing on any stderr output, and a write-margin search that printed 598 mV when the cell flipped at every level
+     - moderate
+     - Both orders with the worst bit mid-word, exit status and absent figure checked, the search's two end trials run first
+     - tcltest cases; end trials of the write-margin bench
+   * - R37
+     - A generated results table edited by hand, README figures from two runs quoted as one, and statements on the pauses and on 0.5 V that no run supported
+     - moderate
+     - Generated files written only by their generator from a named run, every figure with its source and run, statements limited to what a run shows
+     - results table and README written by ``scripts/results_table.tcl`` from the landing sign-off run
