@@ -984,3 +984,42 @@ Write drivers left on through retention
    A new project row, standby_write, runs a standby bench whose last captured access is a write of 0x5A5A to row 3, with the other 15 rows holding 0xA5A5. With the final driver (``signoff sim`` at ff, 0.4 V, extracted array, schematic periphery, five mismatch samples) it drew 359.4 to 370.7 nA (331.6 to 341.8 nA from VDDA, 26.6 to 29.0 nA from VDDH), and standby after a read drew 351.9 nA nominal and 378.5 to 391.4 nA in the five standby_mismatch samples. After a read the bitlines leave the read hold at ground and float up toward the level at which the cells' leakage balances, so standby after a read stays above standby after a write.
 
    The gate must not delay the bitlines. In the address-flip deck at ss, 0.6 V, 0 C, the write of 0xA5A5 to row 8 after 0x5A5A to row 7 flips every bitline. Taken from CK at VDDA/2 (plain ngspice on the deck of ``signoff sim``), WBL0 reached 90% of VDDA at 17.3 ns (16.6 ns on the netlist before this change and the wire loads), WBLB0 fell to 10% at 8.9 ns (11.3 ns), and WWL8 crossed VDDA/2 at 50.8 ns (36.6 ns). The wordline now rises 33.5 ns after the bitline, against 20.0 ns, because the estimated wire loads delay WLEN through the decode replica.
+
+WLEN behind the last row select
+   Without wire loads the decode replica led the last row select by only 0.2 ns at ff, 0.8 V. The replica now carries the estimated wire of the predecode line (43.2 um) and of a row select (20 um), as the lines it copies do. The decode bench steps the address 7, 8, 15, 0, 15 with the periphery of the core and the array's lines as wire only, since the cells sit behind the row drivers and the column circuits and do not move the row selects or WLEN. For each of the four address changes it takes the later of the old row select falling and the new one rising through VDDA/2, and prints how long after it WLEN and the first row enable (R1 in a read, W1 in a write) cross VDDA/2. The table below gives the smallest of the four at each corner (``signoff sim ... decode --corner tt,ss,ff,sf,fs --at vdd=0.6,0.8``, schematic periphery, no mismatch, on commit 4a2cd7a, which holds the netlist of commit 48b9e16).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - WLEN after the last row select, 0.6 V (ns)
+        - Enable after it, 0.6 V (ns)
+        - WLEN after the last row select, 0.8 V (ns)
+        - Enable after it, 0.8 V (ns)
+      * - tt
+        - 1.979
+        - 4.749
+        - 0.441
+        - 1.314
+      * - ss
+        - 10.132
+        - 18.231
+        - 0.934
+        - 2.290
+      * - ff
+        - 0.608
+        - 1.937
+        - 0.264
+        - 0.792
+      * - sf
+        - 2.791
+        - 5.157
+        - 0.522
+        - 1.244
+      * - fs
+        - 1.244
+        - 4.173
+        - 0.395
+        - 1.332
+
+   WLEN follows the last row select at every corner and supply, by least at ff, 0.8 V. The project row decode_lead holds the lead above 0 at every corner at both supplies.
