@@ -20,6 +20,7 @@ array set sources [list \
     pattern_typical $macro pattern $macro pattern_low $macro disturb $macro \
     access $macro standby $macro read_energy $macro write_window $macro \
     unique $macro address_flips $macro standby_mismatch $macro standby_write $macro \
+    decode_lead "schematic periphery, array lines as wire" \
     sense_kick $block sense_reads $block sense_early $block sense_early_mismatch $block \
     lshift_delay $block lshift_leak $block setup_pins $block hold_pins $block \
     sense_margin "schematic column, extracted cells" \
