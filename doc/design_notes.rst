@@ -1022,4 +1022,4 @@ WLEN behind the last row select
         - 0.395
         - 1.332
 
-   WLEN follows the last row select at every corner and supply, by least at ff, 0.8 V. The project row decode_lead holds the lead above 0 at every corner at both supplies.
+   WLEN follows the last row select at every corner and supply, by least at ff, 0.8 V. There, five mismatch samples (``--samples 5`` at ff, 0.8 V, the same commit) gave a lead of 0.184 to 0.282 ns with a sigma of 0.045 ns, and the enables followed by 0.748 to 0.886 ns. The project row decode_lead holds the lead above 0 at every corner at both supplies, without mismatch.
