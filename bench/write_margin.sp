@@ -69,25 +69,50 @@ x16 bl_zero bl_one  wwl rbl rwl foot vvdd vdda 0 kea_bitcell
 .ic v(x16.q)=0        v(x16.qb)={vdd}
 
 * ============================================================================
-* Bisection
+* Search
 * ============================================================================
+* The two end trials run first, so that a search that never saw both outcomes
+* cannot report a level. With both bitlines at VDDA the cell must keep its
+* data, and with the low one at the bottom of the range it must flip. Nine
+* bisection steps follow.
 .control
 save v(x1.q) v(x1.qb) v(vvdd) v(vdda)
 op
 let vdv = v(vdda)
 set vdd_v = "$&vdv"
+let bottom = -0.3
+set bottom_v = "$&bottom"
+let top_mv = 1000 * vdv
+let bottom_mv = 1000 * bottom
+let step_mv = (top_mv - bottom_mv) / 512
+set top_v = "$&top_mv"
+set floor_v = "$&bottom_mv"
+set step_v = "$&step_mv"
 set stopped_v = 0
 
 * Search state lives in shell variables, since every tran opens a new plot.
 foreach dpol 1 0
-  set lo_v = -0.3
+  set lo_v = $bottom_v
   set hi_v = $vdd_v
   set initok_v = 1
+  set keeps_v = 1
+  set flips_v = 1
+  set trial_v = 0
   alterparam d0 = $dpol
-  repeat 9
-    let mid = ($lo_v + $hi_v) / 2
-    set mid_v = "$&mid"
-    alterparam vl = $mid_v
+  repeat 11
+
+    * trial level: VDDA, the bottom, then the middle of the interval
+    if $trial_v eq 0
+      set level_v = $vdd_v
+    else
+      if $trial_v eq 1
+        set level_v = $bottom_v
+      else
+        let mid = ($lo_v + $hi_v) / 2
+        set level_v = "$&mid"
+      end
+    end
+    alterparam vl = $level_v
     reset
     tran 1n 200n 0 5n
 
@@ -108,21 +133,41 @@ foreach dpol 1 0
     if ok eq 0
       set initok_v = 0
     end
-    if flipped
-      set lo_v = $mid_v
+
+    * end checks, then bisection
+    if $trial_v eq 0
+      if flipped
+        set keeps_v = 0
+      end
     else
-      set hi_v = $mid_v
+      if $trial_v eq 1
+        if flipped eq 0
+          set flips_v = 0
+        end
+      else
+        if flipped
+          set lo_v = $level_v
+        else
+          set hi_v = $level_v
+        end
+      end
     end
+    let next = $trial_v + 1
+    set trial_v = "$&next"
     destroy all
   end
+
   let wm = 1000 * $lo_v
-  let io = $initok_v
   if $dpol eq 1
     set wm0_v = "$&wm"
-    set io0_v = "$&io"
+    set io0_v = $initok_v
+    set keeps0_v = $keeps_v
+    set flips0_v = $flips_v
   else
     set wm1_v = "$&wm"
-    set io1_v = "$&io"
+    set io1_v = $initok_v
+    set keeps1_v = $keeps_v
+    set flips1_v = $flips_v
   end
 end
 
@@ -131,6 +176,13 @@ if $stopped_v eq 0
   echo "wm_w1_mv = $wm1_v"
   echo "init_w0_ok = $io0_v"
   echo "init_w1_ok = $io1_v"
+  echo "keeps_at_vdda_w0 = $keeps0_v"
+  echo "keeps_at_vdda_w1 = $keeps1_v"
+  echo "flips_at_bottom_w0 = $flips0_v"
+  echo "flips_at_bottom_w1 = $flips1_v"
+  echo "search_top_mv = $top_v"
+  echo "search_bottom_mv = $floor_v"
+  echo "search_step_mv = $step_v"
 else
   echo "write_margin: a trial stopped before 200 ns, no margin printed"
 end

@@ -29,9 +29,12 @@ module kea_lowrail #(
     // ========================================================================
     // Read timing
     // ========================================================================
-    // The replica bitline falls by its threshold swing before SAE rises, and
-    // a 3-sigma weak cell must develop the sense swing on its own bitline in
-    // that time. A fF times V over nA is a us, hence the factor 1000.
+    // RWL crosses VDDA/2 T_DECODE after the edge. The replica bitline then
+    // falls by its trip swing at the replica current, the sense enable and
+    // comparators take T_SENSE from the trip and the shifters T_SHIFT. A
+    // 3-sigma weak cell must develop the sense swing on its own bitline
+    // within the replica delay. A fF times V over nA is a us, hence the
+    // factor 1000.
     localparam real T_REPLICA    = 1000.0 * C_REPLICA * V_TRIP / I_REPLICA;
     localparam real T_DEVELOP    = 1000.0 * C_RBL * V_SENSE / I_WEAK;
     localparam real T_ACCESS     = T_DECODE + T_REPLICA + T_SENSE + T_SHIFT;

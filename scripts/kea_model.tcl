@@ -38,51 +38,24 @@ proc kea::model::positive {name value} {
     return $value
 }
 
-# Percent error of the model's access time against the transistors'.
+# Percent error of a model figure against the transistors' own.
 proc kea::model::error_pct {model transistors} {
-    kea::model::positive "the transistor access time" $transistors
+    kea::model::positive "the transistor figure" $transistors
     if {![kea::finite $model]} {
-        error "the model access time is not a number: '$model'"
+        error "the model figure is not a number: '$model'"
     }
     expr {abs($model - $transistors) / $transistors * 100.0}
 }
 
-# Delay terms of the read path deck. Times are in seconds: clk (pin edge),
-# rwl (RWL0 at VDDA/2), trip (RBLR through the trip level), and per column
-# sqN (latch output at VDDA/2) and qN (pin at VDDH/2). The sense and shifter
-# terms take the slowest column. Returns the terms in ns.
-proc kea::model::path_terms {times} {
-    variable columns
-    foreach name {clk rwl trip} {
-        if {![dict exists $times $name]} { error "the read path gives no $name time" }
-        set $name [dict get $times $name]
-    }
-    if {!($clk > 0 && $rwl > $clk && $trip > $rwl)} {
-        error "the read path's events are out of order: clk $clk, rwl $rwl, trip $trip"
-    }
-    set sense {}
-    set shift {}
-    for {set column 0} {$column < $columns} {incr column} {
-        foreach name [list sq$column q$column] {
-            if {![dict exists $times $name]} { error "the read path gives no $name time" }
-        }
-        set latch [dict get $times sq$column]
-        set pin [dict get $times q$column]
-        if {!($latch > $trip && $pin > $latch)} {
-            error "column $column did not switch after the trip: sq $latch, q $pin"
-        }
-        lappend sense [expr {($latch - $trip) * 1e9}]
-        lappend shift [expr {($pin - $latch) * 1e9}]
-    }
-    dict create t_decode_ns [expr {($rwl - $clk) * 1e9}] t_replica_sim_ns [expr {($trip - $rwl) * 1e9}] \
-        t_sense_ns [kea::worst max $sense] t_shift_ns [kea::worst max $shift]
-}
-
-# Block figures of the blocks deck in the model's units (fF, V, nA).
+# Block figures of the replica deck in the model's units (fF, V, nA). The
+# read row's weakest Q - QB must show that every cell kept its 1.
 proc kea::model::block_terms {values vdd swing} {
     set trip [dict get $values vtrip]
     if {!($trip > 0 && $trip < $vdd)} {
         error "the sense-enable trip level $trip V lies outside the supply"
+    }
+    if {[dict get $values row_state] < $vdd / 2} {
+        error "a cell of the read row lost its 1 (Q - QB [dict get $values row_state] V)"
     }
     set rail [expr {$vdd - $trip}]
     dict create \
@@ -92,6 +65,100 @@ proc kea::model::block_terms {values vdd swing} {
         C_RBL     [kea::model::positive C_RBL [expr {abs([dict get $values q_rbl]) / $swing * 1e15}]] \
         V_SENSE   $swing \
         I_WEAK    [kea::model::positive I_WEAK [expr {-[dict get $values i_cell] * 1e9}]]
+}
+
+# ============================================================================
+# Delay terms
+# ============================================================================
+# Times of the block decks are in seconds, and every term is returned in ns.
+
+# CLK pin at VDDH/2 to RWL at VDDA/2.
+proc kea::model::decode_term {clock wordline} {
+    if {!([kea::finite $clock] && [kea::finite $wordline] && $clock > 0 && $wordline > $clock)} {
+        error "the decode deck's events are out of order: clk $clock, rwl $wordline"
+    }
+    expr {($wordline - $clock) * 1e9}
+}
+
+# RBLR through the trip level to the slowest latch output at VDDA/2.
+proc kea::model::sense_term {trip latches} {
+    if {![kea::finite $trip] || $trip <= 0} {
+        error "the comparator deck gives no trip time: '$trip'"
+    }
+    if {![llength $latches]} { error "the comparator deck gives no latch" }
+    set delays {}
+    set column 0
+    foreach latch $latches {
+        if {![kea::finite $latch] || $latch <= $trip} {
+            error "column $column did not switch after the trip: sq $latch"
+        }
+        lappend delays [expr {($latch - $trip) * 1e9}]
+        incr column
+    }
+    kea::worst max $delays
+}
+
+# Latch output at VDDA/2 to the pin at VDDH/2, slowest of the pairs.
+proc kea::model::shift_term {pairs} {
+    if {![llength $pairs]} { error "the shifter deck gives no edge" }
+    set delays {}
+    foreach pair $pairs {
+        lassign $pair latch pin
+        if {!([kea::finite $latch] && [kea::finite $pin] && $latch > 0 && $pin > $latch)} {
+            error "the shifter output did not follow its latch: sq $latch, q $pin"
+        }
+        lappend delays [expr {($pin - $latch) * 1e9}]
+    }
+    kea::worst max $delays
+}
+
+# ============================================================================
+# Whole-macro replica times
+# ============================================================================
+# For each read of the expectation, from the first RWL column (rwl0, rwl15,
+# ...) that rises through VDDA/2 after the read's CLK edge to RBLR falling
+# through the trip level, and to SAE rising through VDDA/2. Returns a list of
+# {edge replica_ns enable_ns}.
+proc kea::model::replica_times {table expect trip} {
+    set times [kea::column $table time]
+    set vdda [lindex [kea::column $table vdda] 0]
+    set vddh [lindex [kea::column $table vddh] 0]
+    set clock [kea::column $table clk]
+    if {!($trip > 0 && $trip < $vdda)} {
+        error "the trip level $trip V lies outside the supply"
+    }
+    set wordlines [lsearch -all -inline -regexp [dict keys $table] {^rwl[0-9]+$}]
+    if {![llength $wordlines]} { error "the table has no RWL column" }
+    set rises [kea::crossings $times $clock [expr {$vddh / 2}] rise]
+    set falls [kea::crossings $times $clock [expr {$vddh / 2}] fall]
+    set trips [kea::crossings $times [kea::column $table rblr] $trip fall]
+    set enables [kea::crossings $times [kea::column $table sae] [expr {$vdda / 2}] rise]
+    set result {}
+    foreach read [dict get $expect reads] {
+        set edge [lindex $read 0]
+        if {$edge >= [llength $rises]} { error "no clock edge $edge" }
+        set start [lindex $rises $edge]
+        set finish [kea::first_after $falls $start]
+        if {$finish eq ""} { error "the read at edge $edge has no falling clock edge" }
+        set wordline ""
+        foreach name $wordlines {
+            set up [kea::first_after [kea::crossings $times [dict get $table $name] [expr {$vdda / 2}] rise] $start]
+            if {$up ne "" && $up < $finish && ($wordline eq "" || $up < $wordline)} { set wordline $up }
+        }
+        if {$wordline eq ""} { error "no RWL rose in the read at edge $edge" }
+        set tripped [kea::first_after $trips $wordline]
+        set enabled [kea::first_after $enables $wordline]
+        if {$tripped eq "" || $tripped > $finish} { error "RBLR did not reach the trip level in the read at edge $edge" }
+        if {$enabled eq "" || $enabled > $finish} { error "no sense enable in the read at edge $edge" }
+        lappend result [list $edge [expr {($tripped - $wordline) * 1e9}] [expr {($enabled - $wordline) * 1e9}]]
+    }
+    if {![llength $result]} { error "the expectation has no read" }
+    return $result
+}
+
+# The slowest read's replica time of a replica_times list.
+proc kea::model::replica_reference {reads} {
+    kea::worst max [lmap read $reads {lindex $read 1}]
 }
 
 # ============================================================================
@@ -114,12 +181,6 @@ proc kea::model::flat_array {path} {
     if {[regexp {\mxr0c0_q\M} $body]} { return 1 }
     if {[regexp -nocase {\mkea_bitcell\M} $body]} { return 0 }
     error "netlist $path: kea_array neither is flat nor holds kea_bitcell"
-}
-
-# Node of one array cell as the deck must name it.
-proc kea::model::cell_node {flat row column node} {
-    if {$flat} { return "xarray.xr${row}c${column}_$node" }
-    return "xarray.xr${row}c$column.$node"
 }
 
 # A whole-macro deck of scripts/gen_benches.tcl made to run on its own: the

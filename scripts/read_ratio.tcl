@@ -1,9 +1,10 @@
-# read_ratio.tcl   post script of bench read_ratio: reads run.log in $SIGNOFF_DIR (or the
-# folder given), where bench/read_ratio.sp printed the signed read current and the signed
-# leak sums of 15 unaccessed cells holding 1 and holding 0. Picks the larger leak (the worst
-# data) and prints ratio_db = 20 log10 (i_read / i_leak) beside both currents.
-# Exits non-zero when a current is missing, a cell lost its data, or the read current does
-# not discharge RBL.
+# ----------------------------------------------------------------------------
+# read_ratio.tcl   read current over the worse leak, in dB
+# ----------------------------------------------------------------------------
+# Usage: tclsh scripts/read_ratio.tcl [FOLDER]
+# The folder defaults to SIGNOFF_DIR, where bench/read_ratio.sp wrote run.log.
+# The leak sums of 15 cells holding 1 and of 15 holding 0 are signed, and the
+# larger magnitude is the worse data.
 source [file join [file dirname [file normalize [info script]]] kea_measure.tcl]
 set dir [expr {[llength $argv] ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]}]
 if {[catch {

@@ -1,6 +1,8 @@
-# snm.tcl   post script of bench hold_snm: reads the two sweeps that bench/hold_snm.sp wrote
-# in $SIGNOFF_DIR and prints the Seevinck hold margin 'snm_mv = N' with both lobes.
-# Exits non-zero on a missing or garbled sweep. Usage: tclsh scripts/snm.tcl [DIR]
+# ----------------------------------------------------------------------------
+# snm.tcl   Seevinck hold margin from the two sweeps
+# ----------------------------------------------------------------------------
+# Usage: tclsh scripts/snm.tcl [FOLDER]
+# The folder defaults to SIGNOFF_DIR, where bench/hold_snm.sp wrote its sweeps.
 source [file join [file dirname [file normalize [info script]]] kea_measure.tcl]
 
 if {[llength $argv] > 0} {

@@ -10,14 +10,32 @@ source [file join $root scripts kea_measure.tcl]
 set tclsh [info nameofexecutable]
 
 proc near {a b tol} {expr {abs($a - $b) <= $tol}}
+
+# A post script's exit status, stdout and stderr, kept apart.
+proc post {script args} {
+    global tclsh root
+    set errors [file join [temporaryDirectory] post_stderr.txt]
+    set status 0
+    if {[catch {exec $tclsh [file join $root scripts $script] {*}$args 2> $errors} out options]} {
+        lassign [dict get $options -errorcode] kind pid code
+        set status [expr {$kind eq "CHILDSTATUS" ? $code : -1}]
+        regsub {\n?child process exited abnormally$} $out "" out
+    }
+    set file [open $errors r]
+    set err [string trim [read $file]]
+    close $file
+    file delete $errors
+    return [list $status $out $err]
+}
 proc case_run {name} {
     global cases
     set expect [kea::read_expect [file join $cases $name run.expect]]
     list $expect [kea::read_table [file join $cases $name [dict get $expect data]]]
 }
 
-# Slowest output: bit 15 of the slow read, 100 + 150 ns after a CLK edge that
-# crosses VDDH/2 0.5 ns after it starts. Smallest margin: 40 mV.
+# Slowest output: bit 8 of the slow read, 250 ns after a CLK edge that crosses
+# VDDH/2 0.5 ns after it starts, with faster bits on either side. Smallest
+# margin: bit 7, 40 mV.
 set slowest 249.5
 set smallest 40.0
 
@@ -84,13 +102,21 @@ test reads-9 {an expectation line that is not understood fails} -setup {
     kea::read_expect $bad
 } -cleanup {removeFile bad.expect} -returnCodes error -match glob -result {*not understood*}
 
-test reads-10 {read_check.tcl prints the figures and exits non-zero on a void run} -body {
-    set good [exec $tclsh [file join $root scripts read_check.tcl] [file join $cases macro_ok run.expect] \
-                  [file join $cases macro_ok]]
-    set code [catch {exec $tclsh [file join $root scripts read_check.tcl] [file join $cases macro_wrong run.expect] \
-                         [file join $cases macro_wrong]}]
-    list [regexp {errors = 0} $good] [regexp {t_access_ns = 249.5} $good] $code
-} -result {1 1 1}
+test reads-10 {read_check.tcl prints the figures of a clean run and exits 0} -body {
+    lassign [post read_check.tcl [file join $cases macro_ok run.expect] [file join $cases macro_ok]] status out err
+    set access [regexp -line -inline {^t_access_ns = (\S+)$} $out]
+    list $status [regexp -line {^errors = 0$} $out] [near [lindex $access 1] $slowest 0.01] $err
+} -result {0 1 1 {}}
+
+test reads-11 {read_check.tcl exits 1 on a void run and prints no figure} -body {
+    lassign [post read_check.tcl [file join $cases macro_wrong run.expect] [file join $cases macro_wrong]] status out err
+    list $status [regexp -line {^\w+ = } $out] [string match {*1 wrong bits void the figures*} $err]
+} -result {1 0 1}
+
+test reads-12 {read_check.tcl exits 1 on a missing table and prints no figure} -body {
+    lassign [post read_check.tcl [file join $cases macro_ok run.expect] [file join $cases nothing]] status out err
+    list $status [regexp -line {^\w+ = } $out] [string match {*missing*} $err]
+} -result {1 0 1}
 
 # ============================================================================
 # Held cells
@@ -125,13 +151,14 @@ test cells-2 {cells that all hold give no flip and the weakest margin} -body {
 # Write windows
 # ============================================================================
 
-# Two writes at the CLK edges of 0.5 and 1.5 us. Row 0's header gate is high
-# from $hdr0 to $hdr1 after the first edge and its WWL from $wwl0 to $wwl1;
-# row 1 has the same lines 100 ns shorter after the second edge.
-proc window_table {hdr0 hdr1 wwl0 wwl1} {
+# Two writes at the CLK edges of 0.5 and 1.5 us. The header gate of the
+# written row is high from $hdr0 to $hdr1 after its edge and its WWL from
+# $wwl0 to $wwl1, and both lines of row $short fall 100 ns earlier.
+proc window_table {hdr0 hdr1 wwl0 wwl1 {short 1}} {
     set clock {0 0 0.5e-6 0 0.501e-6 1.2 1e-6 1.2 1.001e-6 0 1.5e-6 0 1.501e-6 1.2 2e-6 1.2 2.001e-6 0 2.25e-6 0}
     set lines [dict create clk $clock]
-    foreach row {0 1} start {0.5e-6 1.5e-6} shorten {0 100e-9} {
+    foreach row {0 1} start {0.5e-6 1.5e-6} {
+        set shorten [expr {$row == $short ? 100e-9 : 0}]
         foreach name {hdr wwl} rise [list $hdr0 $wwl0] fall [list $hdr1 $wwl1] {
             set up [expr {$start + $rise}]
             set down [expr {$start + $fall - $shorten}]
@@ -153,6 +180,13 @@ test window-1 {the overlap of header off and WWL high, whichever comes first, sm
     set one [dict get [kea::check_run [window_table 10e-9 400e-9 30e-9 420e-9] $expect] write_window_ns]
     set two [dict get [kea::check_run [window_table 30e-9 420e-9 10e-9 400e-9] $expect] write_window_ns]
     list [near $one 270.0 0.01] [near $two 270.0 0.01]
+} -result {1 1}
+
+test window-3 {the shorter write first or second gives the same window} -body {
+    set expect [dict create data x end 2.25 flags window reads {} writes {{0 0} {1 1}} cells {}]
+    set first [dict get [kea::check_run [window_table 10e-9 400e-9 30e-9 420e-9 0] $expect] write_window_ns]
+    set second [dict get [kea::check_run [window_table 10e-9 400e-9 30e-9 420e-9 1] $expect] write_window_ns]
+    list [near $first 270.0 0.01] [near $second 270.0 0.01]
 } -result {1 1}
 
 test window-2 {a WWL that never rises leaves no window} -body {

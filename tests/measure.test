@@ -1,4 +1,6 @@
-# measure.test   tcltest cases of scripts/kea_measure.tcl and the bench post scripts
+# ----------------------------------------------------------------------------
+# measure.test   cases of the measurement procs and post scripts
+# ----------------------------------------------------------------------------
 package require tcltest 2
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
@@ -40,6 +42,23 @@ proc snm_of {dir} {
     kea::seevinck [kea::read_sweep [file join $dir snm_force_q.dat]] [kea::read_sweep [file join $dir snm_force_qb.dat]]
 }
 proc near {a b tol} {expr {abs($a - $b) <= $tol}}
+
+# A post script's exit status, stdout and stderr, kept apart.
+proc post {script args} {
+    global tclsh root
+    set errors [file join [temporaryDirectory] post_stderr.txt]
+    set status 0
+    if {[catch {exec $tclsh [file join $root scripts $script] {*}$args 2> $errors} out options]} {
+        lassign [dict get $options -errorcode] kind pid code
+        set status [expr {$kind eq "CHILDSTATUS" ? $code : -1}]
+        regsub {\n?child process exited abnormally$} $out "" out
+    }
+    set file [open $errors r]
+    set err [string trim [read $file]]
+    close $file
+    file delete $errors
+    return [list $status $out $err]
+}
 
 set ref_sym [ref_lobe 0.4 40.0 0.20 40.0 0.20 qlow]
 set ref_ql  [ref_lobe 0.4 40.0 0.20 25.0 0.15 qlow]
@@ -131,17 +150,48 @@ test worst-3 {worst rejects a non-number and an unknown direction} -body {
 test wm-post-1 {write_margin.tcl prints the worse polarity, in both orders} -setup {
     set d [file join [temporaryDirectory] wm_rev]
     file mkdir $d
+    set f [open [file join $cases wm_ok run.log] r]
+    set text [string map {197.461 185.703 185.703 197.461} [read $f]]
+    close $f
     set f [open [file join $d run.log] w]
-    puts $f "wm_w0_mv = 185.703\nwm_w1_mv = 197.461\ninit_w0_ok = 1\ninit_w1_ok = 1"
+    puts -nonewline $f $text
     close $f
 } -body {
-    list [exec $tclsh [file join $root scripts write_margin.tcl] [file join $cases wm_ok]] \
-        [exec $tclsh [file join $root scripts write_margin.tcl] $d]
-} -cleanup {file delete -force $d} -result {{margin_mv = 185.703} {margin_mv = 185.703}}
+    list [post write_margin.tcl [file join $cases wm_ok]] [post write_margin.tcl $d]
+} -cleanup {file delete -force $d} -result {{0 {margin_mv = 185.703} {}} {0 {margin_mv = 185.703} {}}}
 
-test wm-post-2 {write_margin.tcl fails when the start-up write failed} -body {
-    catch {exec $tclsh [file join $root scripts write_margin.tcl] [file join $cases wm_badinit]}
-} -result 1
+test wm-post-2 {write_margin.tcl exits 1 without a figure when the start-up write failed} -body {
+    lassign [post write_margin.tcl [file join $cases wm_badinit]] status out err
+    list $status $out [string match {*start-up write*} $err]
+} -result {1 {} 1}
+
+test wm-ends-1 {a cell that flips with both bitlines at VDDA fails, though the search returned 598 mV} -body {
+    lassign [post write_margin.tcl [file join $cases wm_allflip]] status out err
+    list $status $out [string match {*flipped with both bitlines at VDDA (w1)*} $err]
+} -result {1 {} 1}
+
+test wm-ends-2 {a cell that does not flip at the bottom of the search fails} -body {
+    lassign [post write_margin.tcl [file join $cases wm_noflip]] status out err
+    list $status $out [string match {*did not flip at the bottom*} $err]
+} -result {1 {} 1}
+
+test wm-ends-3 {a result one step below the top or one step above the bottom fails} -body {
+    lassign [post write_margin.tcl [file join $cases wm_top]] status_top out_top err_top
+    lassign [post write_margin.tcl [file join $cases wm_bottom]] status_bottom out_bottom err_bottom
+    list $status_top $out_top [string match {*w0 margin 598.242 mV lies within one step*} $err_top] \
+        $status_bottom $out_bottom [string match {*w1 margin -298.242 mV lies within one step*} $err_bottom]
+} -result {1 {} 1 1 {} 1}
+
+test wm-ends-4 {two steps from either end is a margin: known answer -296.484 mV} -body {
+    post write_margin.tcl [file join $cases wm_inside]
+} -result {0 {margin_mv = -296.484} {}}
+
+test wm-ends-5 {a log without an end check, or no log, fails} -body {
+    lassign [post write_margin.tcl [file join $cases wm_short]] status_short out_short err_short
+    lassign [post write_margin.tcl [file join $cases missing]] status_missing out_missing err_missing
+    list $status_short $out_short [string match {*no keeps_at_vdda_w1*} $err_short] \
+        $status_missing $out_missing [string match {*missing*} $err_missing]
+} -result {1 {} 1 1 {} 1}
 
 # ---------------------------------------------------------------------------
 test db-1 {a ratio of 50 is 33.98 dB} -body {
@@ -156,12 +206,13 @@ test db-3 {a zero or non-numeric current fails} -body {
     list [catch {kea::ratio_db 1e-6 0}] [catch {kea::ratio_db 1e-6 nan}]
 } -result {1 1}
 
-test rr-post-1 {read_ratio.tcl picks the larger signed femtoampere leak} -body {
-    exec $tclsh [file join $root scripts read_ratio.tcl] [file join $cases rr_fa]
-} -result "i_read_ua = 0.02\ni_leak_pa = 0.004\nratio_db = 133.9794"
+test rr-post-1 {read_ratio.tcl picks the larger femtoampere leak, in both orders} -body {
+    list [post read_ratio.tcl [file join $cases rr_fa]] [post read_ratio.tcl [file join $cases rr_fa_swapped]]
+} -result [lrepeat 2 [list 0 "i_read_ua = 0.02\ni_leak_pa = 0.004\nratio_db = 133.9794" {}]]
 
-test rr-post-2 {read_ratio.tcl fails when a cell lost its data} -body {
-    catch {exec $tclsh [file join $root scripts read_ratio.tcl] [file join $cases rr_lost]}
-} -result 1
+test rr-post-2 {read_ratio.tcl exits 1 without a figure when a cell lost its data} -body {
+    lassign [post read_ratio.tcl [file join $cases rr_lost]] status out err
+    list $status $out [string match {*lost its data*} $err]
+} -result {1 {} 1}
 
 cleanupTests

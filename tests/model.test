@@ -18,29 +18,17 @@ proc read_case {name} {
     return $text
 }
 
-# Read path events: CLK at 20.5 ns, RWL0 at 60.5 ns, trip at 70.5 ns; column c
-# latches 5 + c/10 ns after the trip and reaches its pin 3 + c/100 ns later.
-proc path_times {} {
-    set times [dict create clk 20.5e-9 rwl 60.5e-9 trip 70.5e-9]
-    for {set c 0} {$c < 16} {incr c} {
-        set latch [expr {70.5e-9 + (5 + $c / 10.0) * 1e-9}]
-        dict set times sq$c $latch
-        dict set times q$c [expr {$latch + (3 + $c / 100.0) * 1e-9}]
-    }
-    return $times
-}
-
 # ============================================================================
 # Figures
 # ============================================================================
 
 test figures-1 {the block log gives its five figures} -body {
-    set values [kea::model::figures [file join $cases blocks_ok.log] {vtrip q_replica q_rbl i_replica i_cell}]
+    set values [kea::model::figures [file join $cases blocks_ok.log] {vtrip q_replica q_rbl i_replica i_cell foot0 row_state}]
     list [near [dict get $values vtrip] 0.3 1e-12] [near [dict get $values i_cell] -1.25e-6 1e-15]
 } -result {1 1}
 
 test figures-2 {a missing or non-numeric figure fails and is named} -body {
-    kea::model::figures [file join $cases blocks_missing.log] {vtrip q_replica q_rbl i_replica i_cell}
+    kea::model::figures [file join $cases blocks_missing.log] {vtrip q_replica q_rbl i_replica i_cell foot0 row_state}
 } -returnCodes error -match glob -result {*lacks q_rbl, i_replica}
 
 test figures-3 {a missing log fails} -body {
@@ -50,7 +38,7 @@ test figures-3 {a missing log fails} -body {
 # Replica: 30 fC over 0.6 - 0.3 V is 100 fF, 5 uA drawn is 5000 nA. Column:
 # 2 fC over 0.2 V is 10 fF, 1.25 uA is 1250 nA.
 test blocks-1 {known block figures in the model's units} -body {
-    set values [kea::model::figures [file join $cases blocks_ok.log] {vtrip q_replica q_rbl i_replica i_cell}]
+    set values [kea::model::figures [file join $cases blocks_ok.log] {vtrip q_replica q_rbl i_replica i_cell foot0 row_state}]
     set terms [kea::model::block_terms $values 0.6 0.2]
     list [near [dict get $terms C_REPLICA] 100.0 1e-9] [near [dict get $terms V_TRIP] 0.3 1e-12] \
         [near [dict get $terms I_REPLICA] 5000.0 1e-9] [near [dict get $terms C_RBL] 10.0 1e-9] \
@@ -58,53 +46,150 @@ test blocks-1 {known block figures in the model's units} -body {
 } -result {1 1 1 1 1 0.2}
 
 test blocks-2 {a read current of the wrong sign fails} -body {
-    kea::model::block_terms {vtrip 0.3 q_replica 3e-14 q_rbl 2e-15 i_replica 5e-6 i_cell -1.25e-6} 0.6 0.2
+    kea::model::block_terms {vtrip 0.3 q_replica 3e-14 q_rbl 2e-15 i_replica 5e-6 i_cell -1.25e-6 row_state 0.599} 0.6 0.2
 } -returnCodes error -match glob -result {I_REPLICA is not positive*}
 
 test blocks-3 {a trip level outside the supply fails} -body {
-    kea::model::block_terms {vtrip 0.7 q_replica 3e-14 q_rbl 2e-15 i_replica -5e-6 i_cell -1.25e-6} 0.6 0.2
+    kea::model::block_terms {vtrip 0.7 q_replica 3e-14 q_rbl 2e-15 i_replica -5e-6 i_cell -1.25e-6 row_state 0.599} 0.6 0.2
 } -returnCodes error -match glob -result {*outside the supply}
 
+test blocks-4 {a read row whose cell lost its 1 fails} -body {
+    kea::model::block_terms {vtrip 0.3 q_replica 3e-14 q_rbl 2e-15 i_replica -5e-6 i_cell -1.25e-6 row_state -0.59} 0.6 0.2
+} -returnCodes error -match glob -result {a cell of the read row lost its 1*}
+
 # ============================================================================
-# Read path
+# Delay terms
 # ============================================================================
 
-test path-1 {known terms, the slowest column taken} -body {
-    set terms [kea::model::path_terms [path_times]]
-    list [near [dict get $terms t_decode_ns] 40.0 1e-6] [near [dict get $terms t_replica_sim_ns] 10.0 1e-6] \
-        [near [dict get $terms t_sense_ns] 6.5 1e-6] [near [dict get $terms t_shift_ns] 3.15 1e-6]
-} -result {1 1 1 1}
+test decode-1 {CLK at 20.5 ns and RWL at 36.7 ns give 16.2 ns} -body {
+    format %.3f [kea::model::decode_term 20.5e-9 36.7e-9]
+} -result 16.200
 
-test path-2 {the slowest column is found first or last} -body {
-    set times [path_times]
-    dict set times sq0 [expr {70.5e-9 + 9e-9}]
-    dict set times q0 [expr {70.5e-9 + 9e-9 + 4e-9}]
-    set first [kea::model::path_terms $times]
-    set times [path_times]
-    dict set times sq15 [expr {70.5e-9 + 9e-9}]
-    dict set times q15 [expr {70.5e-9 + 9e-9 + 4e-9}]
-    set last [kea::model::path_terms $times]
-    list [near [dict get $first t_sense_ns] 9.0 1e-6] [near [dict get $first t_shift_ns] 4.0 1e-6] \
-        [near [dict get $last t_sense_ns] 9.0 1e-6] [near [dict get $last t_shift_ns] 4.0 1e-6]
-} -result {1 1 1 1}
+test decode-2 {an RWL before the clock, or none, fails} -body {
+    list [catch {kea::model::decode_term 20.5e-9 10e-9} one] $one [catch {kea::model::decode_term 20.5e-9 -1} two]
+} -result {1 {the decode deck's events are out of order: clk 20.5e-9, rwl 10e-9} 1}
 
-test path-3 {a column whose latch never moved fails} -body {
-    set times [path_times]
-    dict set times sq7 -1
-    kea::model::path_terms $times
-} -returnCodes error -match glob -result {column 7 did not switch*}
+# Trip at 27 ns; column c latches 15 + c/10 ns later, except column 7 at 19 ns.
+proc latches {} {
+    set result {}
+    for {set column 0} {$column < 16} {incr column} {
+        lappend result [expr {27e-9 + ($column == 7 ? 19.0 : 15 + $column / 10.0) * 1e-9}]
+    }
+    return $result
+}
 
-test path-4 {a trip before the wordline fails} -body {
-    set times [path_times]
-    dict set times trip 50e-9
-    kea::model::path_terms $times
-} -returnCodes error -match glob -result {*out of order*}
+test sense-1 {the slowest latch in the middle of the word sets the term} -body {
+    format %.3f [kea::model::sense_term 27e-9 [latches]]
+} -result 19.000
 
-test path-5 {a missing column fails} -body {
-    set times [path_times]
-    dict unset times q12
-    kea::model::path_terms $times
-} -returnCodes error -result {the read path gives no q12 time}
+test sense-2 {the slowest latch first or last gives the same term} -body {
+    set times [latches]
+    set first [kea::model::sense_term 27e-9 [concat [lindex $times 7] [lreplace $times 7 7]]]
+    set last [kea::model::sense_term 27e-9 [concat [lreplace $times 7 7] [lindex $times 7]]]
+    list [format %.3f $first] [format %.3f $last]
+} -result {19.000 19.000}
+
+test sense-3 {a latch that never moved, or moved before the trip, fails and is named} -body {
+    set times [latches]
+    list [catch {kea::model::sense_term 27e-9 [lreplace $times 4 4 -1]} one] $one \
+        [catch {kea::model::sense_term 27e-9 [lreplace $times 9 9 20e-9]} two] $two
+} -result {1 {column 4 did not switch after the trip: sq -1} 1 {column 9 did not switch after the trip: sq 20e-9}}
+
+test sense-4 {no trip time or no latch fails} -body {
+    list [catch {kea::model::sense_term -1 [latches]}] [catch {kea::model::sense_term 27e-9 {}}]
+} -result {1 1}
+
+test shift-1 {the slower edge of the two, in both orders} -body {
+    set rise {25.26e-9 27.20e-9}
+    set fall {25.74e-9 26.96e-9}
+    list [format %.3f [kea::model::shift_term [list $rise $fall]]] [format %.3f [kea::model::shift_term [list $fall $rise]]]
+} -result {1.940 1.940}
+
+test shift-2 {a pin that did not follow, or no edge, fails} -body {
+    list [catch {kea::model::shift_term {{25e-9 24e-9}}} one] $one [catch {kea::model::shift_term {}}]
+} -result {1 {the shifter output did not follow its latch: sq 25e-9, q 24e-9} 1}
+
+# ============================================================================
+# Whole-macro replica times
+# ============================================================================
+
+# Four 1 us cycles, CLK rising at 0.5, 1.5, 2.5 and 3.5 us, reads at edges 1,
+# 2 and 3 of rows 15, 0 and 15. RWL of the read row crosses VDDA/2 21 ns
+# after the edge. RBLR then falls linearly through the 0.3 V trip after the
+# given delay, and SAE rises 2 ns after the trip.
+proc replica_table {delays {trip 0.3}} {
+    set lines [dict create clk {0 0 0.5e-6 0 0.501e-6 1.2 1e-6 1.2 1.001e-6 0 1.5e-6 0 1.501e-6 1.2 2e-6 1.2 2.001e-6 0
+                                2.5e-6 0 2.501e-6 1.2 3e-6 1.2 3.001e-6 0 3.5e-6 0 3.501e-6 1.2 4e-6 1.2 4.001e-6 0 4.25e-6 0}]
+    set rblr {0 0.6}
+    set sae {0 0.0}
+    set rows {rwl15 {0 0.0} rwl0 {0 0.0}}
+    foreach edge {1 2 3} row {rwl15 rwl0 rwl15} delay $delays {
+        set rise [expr {($edge + 0.5) * 1e-6}]
+        set fall [expr {($edge + 1) * 1e-6}]
+        set up [expr {$rise + 21e-9}]
+        set tripped [expr {$up + $delay * 1e-9}]
+        dict lappend rows $row [expr {$up - 1e-9}] 0.0 [expr {$up + 1e-9}] 0.6 [expr {$fall - 1e-9}] 0.6 $fall 0.0
+        lappend rblr $up 0.6 [expr {2 * $tripped - $up}] [expr {2 * $trip - 0.6}] $fall 0.0 [expr {$fall + 2e-9}] 0.6
+        lappend sae [expr {$tripped + 1.5e-9}] 0.0 [expr {$tripped + 2.5e-9}] 0.6 $fall 0.6 [expr {$fall + 1e-9}] 0.0
+    }
+    dict set lines rblr [concat $rblr 4.25e-6 0.6]
+    dict set lines sae [concat $sae 4.25e-6 0.0]
+    dict for {row points} $rows { dict set lines $row [concat $points 4.25e-6 0.0] }
+    set grid {}
+    dict for {name points} $lines { lappend grid {*}[dict keys $points] }
+    set grid [lsort -real -unique $grid]
+    set table [dict create time $grid vdda [lrepeat [llength $grid] 0.6] vddh [lrepeat [llength $grid] 1.2]]
+    dict for {name points} $lines {
+        dict set table $name [lmap t $grid {kea::value_at [dict keys $points] [dict values $points] $t}]
+    }
+    return $table
+}
+
+set replica_reads [dict create data x end 4.25 flags {} reads {{1 0x5555} {2 0xFFFF} {3 0x5555}} writes {} cells {}]
+
+proc rounded {reads} {
+    lmap read $reads { lmap value $read {format %.3f $value} }
+}
+
+test replica-1 {each read's replica and enable time, the slowest read in the middle} -body {
+    set reads [kea::model::replica_times [replica_table {8.0 11.0 9.0}] $replica_reads 0.3]
+    list [rounded $reads] [format %.3f [kea::model::replica_reference $reads]]
+} -result {{{1.000 8.000 10.000} {2.000 11.000 13.000} {3.000 9.000 11.000}} 11.000}
+
+test replica-2 {the slowest read first or last gives the same reference} -body {
+    set first [kea::model::replica_times [replica_table {11.0 8.0 9.0}] $replica_reads 0.3]
+    set last [kea::model::replica_times [replica_table {8.0 9.0 11.0}] $replica_reads 0.3]
+    list [format %.3f [kea::model::replica_reference $first]] [format %.3f [kea::model::replica_reference $last]]
+} -result {11.000 11.000}
+
+test replica-3 {a trip level half as high gives the later crossing, 16.5 ns} -body {
+    set reads [kea::model::replica_times [replica_table {8.0 11.0 9.0}] $replica_reads 0.15]
+    format %.3f [kea::model::replica_reference $reads]
+} -result 16.500
+
+test replica-4 {a table without RBLR or without an RWL fails} -body {
+    set table [replica_table {8.0 11.0 9.0}]
+    list [catch {kea::model::replica_times [dict remove $table rblr] $replica_reads 0.3} one] $one \
+        [catch {kea::model::replica_times [dict remove $table rwl0 rwl15] $replica_reads 0.3} two] $two
+} -result {1 {the table has no column rblr} 1 {the table has no RWL column}}
+
+test replica-5 {an RBLR that never reaches the trip fails and names the read} -body {
+    set table [replica_table {8.0 11.0 9.0}]
+    dict set table rblr [lrepeat [llength [dict get $table time]] 0.6]
+    kea::model::replica_times $table $replica_reads 0.3
+} -returnCodes error -result {RBLR did not reach the trip level in the read at edge 1}
+
+test replica-6 {a read whose RWL never rose fails} -body {
+    set table [replica_table {8.0 11.0 9.0}]
+    dict set table rwl0 [lrepeat [llength [dict get $table time]] 0.0]
+    kea::model::replica_times $table $replica_reads 0.3
+} -returnCodes error -result {no RWL rose in the read at edge 2}
+
+test replica-7 {the replica table of a garbled file fails} -setup {
+    set garbled [makeFile " time clk vdda vddh sae rblr rwl0 rwl15\n 0 0 0.6 1.2 0 0.6 0 nan\n" replica.dat]
+} -body {
+    kea::read_table $garbled
+} -cleanup {removeFile replica.dat} -returnCodes error -match glob -result {*garbled*}
 
 # ============================================================================
 # Access error

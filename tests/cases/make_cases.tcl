@@ -1,6 +1,9 @@
-# make_cases.tcl   writes the synthetic inputs of tests/measure.test into tests/cases/.
-# Run once from anywhere: tclsh tests/cases/make_cases.tcl. The files are committed; the test
-# recomputes every expected value from the same formulas, not from these files.
+# ----------------------------------------------------------------------------
+# make_cases.tcl   synthetic sweeps and whole-macro runs for the tests
+# ----------------------------------------------------------------------------
+# Usage: tclsh tests/cases/make_cases.tcl
+# The files are committed, and each test recomputes its expected values from
+# the same formulas rather than from these files.
 set here [file dirname [file normalize [info script]]]
 
 # An ideal-ish inverter: vdd/2 (1 - tanh(g (x - t)))
@@ -44,7 +47,8 @@ sweep $here/missing/snm_force_q.dat 0.4 40.0 0.20 v(x1.qb)
 # Whole-macro runs for kea::check_run: five 1 us cycles, two writes, then
 # reads of 0xFFFF, 0x0000 and 0xFFFF at edges 2, 3 and 4. SAE rises 50 ns after
 # each read's CLK edge with VREF at 0.45 V. In the read at edge $slow, output
-# b steps 100 + 10 b ns after the edge; in the other reads 80 + 5 b ns. Every
+# b steps 100 + 5 b ns after the edge, except bit 8 at 250 ns; in the other
+# reads 80 + 5 b ns. Every
 # bit's margin is 100 + 5 b mV, except bit 7 of the read at edge $slow, 40 mV.
 # Rows stand every 50 ns and 1 ps either side of each step. $wrong names a
 # bit {edge bit} that keeps its old value.
@@ -77,7 +81,8 @@ proc macro_value {t slow wrong} {
 }
 
 proc macro_delay {edge bit slow} {
-    expr {$edge == $slow ? 100e-9 + 10e-9 * $bit : 80e-9 + 5e-9 * $bit}
+    if {$edge != $slow} { return [expr {80e-9 + 5e-9 * $bit}] }
+    expr {$bit == 8 ? 250e-9 : 100e-9 + 5e-9 * $bit}
 }
 
 proc macro_case {dir slow {wrong ""}} {
