@@ -859,3 +859,128 @@ Remedies judged on the whole-macro decks
         - reset devices on the comparator's regenerative sources
 
    No remedy carried every deck. The pattern and write-window rows therefore stand as ``tool:`` rows: ngspice retries a failed time step from the last iterate of the diverged Newton attempt and the kit's PSP model has no voltage limiting, so one diverging attempt leaves every retry NaN and the run ends at a step of 1.25e-19 s. The runs of ``make pattern_standin`` on the netlist of the sign-off run (entry on the stand-in pattern runs) stand in for them.
+
+Nodes held by leakage alone
+   Every block was read phase by phase (precharge, read, write, idle with the clock stopped low, the ramp to 0.4 V and retention) for nodes that have no conducting path to a rail or to a driven node. The table lists them with what holds them now. Two-input gates have their stack node between two off devices whenever both inputs turn them off, and each such node is listed once by block. The write bitlines were the nodes that the diverging-terminal diagnosis named during reads, and they are the ones that changed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node
+        - Phase
+        - Held now
+        - Why it stays so
+      * - WBL, WBLB (16 columns)
+        - read
+        - tied to ground by a minimum nMOS while CK is high and WE is 0
+        - held, changed
+      * - WBL, WBLB (16 columns)
+        - idle, ramp, retention
+        - floating, at the level the last access left, moving toward the level where the cells' leakage balances
+        - a hold at either rail puts the access devices of every cell holding the other value on a full VDS, which costs standby (the static driver drew 388.6 nA nominal and 417.4 to 431.3 nA in five mismatch samples at ff, 0.4 V)
+      * - NEN of the write driver
+        - read
+        - through its conducting data nMOS to a held bitline
+        - held, changed
+      * - NEN of the write driver
+        - idle, ramp, retention
+        - floating
+        - tied to ground it would pull one bitline of every column to ground through the conducting data nMOS
+      * - PEN of the write driver
+        - every phase but a write
+        - pulled to ground by a minimum nMOS
+        - held
+      * - write driver stack nodes (NAND, NOR, pull-down enable)
+        - idle, when both devices are off
+        - floating, between two off devices
+        - two-input gate stack node
+      * - VVDD of the row being written
+        - write, WWL high
+        - floating, by design
+        - the write relies on it
+      * - bit cell read-stack node (cells whose QBB is 0, unaccessed rows)
+        - every phase but a read of that row
+        - floating, between the off RWL device and the off data device
+        - a pMOS from each such node to VDDA was tried on an earlier netlist and the node still diverged (8,700 V); a device in every cell also grows the drawn cell
+      * - RBL of a column reading 0
+        - read, after PRE rises
+        - floating at its precharged level, dynamic by design
+        - a precharged bitline that the accessed cell leaves alone
+      * - comparator regenerative sources SR, SV
+        - idle and precharge (SAE low)
+        - through a regenerative nMOS passing a high level from OUTR or OUTV
+        - a minimum reset pMOS on each was tried and not kept (entry on the reset devices)
+      * - comparator SR latch stack nodes QM, QBM
+        - when both devices are off
+        - floating
+        - two-input gate stack node
+      * - register keeper stack nodes PM, NM (master) and PS, NS (slave)
+        - the half of the clock period in which the keeper's clock device is off, one node of each pair
+        - floating, between the off clock device and the off data device
+        - the clock devices sit at the rails, so each node is tied to its rail while its latch holds
+      * - decoder and row-driver NAND stack nodes
+        - when both devices are off (every unselected row, and W1, W2, R1 or R2 low)
+        - floating
+        - two-input gate stack node
+      * - timing block NAND and NOR stack nodes (WLEN, W1, W2, R1, R2)
+        - when both devices are off
+        - floating
+        - two-input gate stack node
+      * - controller inputs of the test mux (CA, CD, CWE)
+        - normal mode
+        - held by the controller's outputs in reset
+        - held
+
+   The supplies, every row line (WWL, RWL, FOOT, the header gate), PRE, SAE, WLEN, CK, CKB, the registers' storage nodes and every output are driven in every phase. With the clock stopped low after a write, the registered WE stays 1 and the write driver's NAND keeps WDEN high, so the drivers release both bitlines exactly as after a read.
+
+Solid words in the March C- run
+   March C- on solid words writes every bit of a word alike, so a short between two bit columns (RBL7 and RBL8, or D7 and D8 in the test multiplexer) and a coupling fault between two bits of one word passed. The controller now repeats the whole March C- over the word backgrounds 0x0000, 0x5555, 0x3333, 0x0F0F and 0x00FF, each with its complement. This is the repetition over data backgrounds that the abstract of "March tests for word-oriented memories" (A. J. van de Goor and I. B. S. Tlili, Design, Automation and Test in Europe, 1998) gives as the traditional test of a word-oriented memory. Any two bit positions differ in at least one bit of their index, so every pair of columns holds opposite values in at least one of these backgrounds. The two retention pauses stay in the first background, and the sequence up to the second pause is unchanged. On a read the D pins carry the expected word, which travels to the compare with its address. A Yosys synthesis with the typical Liberty gives 67 registers, 306 cells and 5,586 um² against 34 registers and 2,983 um² before, since D and its staged copy are now 16 distinct bits each.
+
+Unknown reads taken as a match
+   The compare used ``!=``, so a read of X (the model's array after VDDA fell below its retention voltage) was no mismatch, and such a run ended with FAIL low and DONE high. The compare now uses the case inequality ``!==``, which Icarus evaluates as a mismatch on any unknown bit. Yosys 0.69 (``read_slang``, ``synth``, ``abc`` with the typical Liberty) maps the controller with either operator to the same cells, so the gates are unchanged.
+
+Write register held through the first pause
+   The March bench stopped the clock after edge 16, the capture of the last write of up(w0), and checked the controller's WE pin, which was already low while the macro's own WE register held 1 through the 0.4 V pause. The controller launches an uncompared read after each element, so the bench now stops after the edge that captures it, edge 17 from the first START and edge 33 from the second, and checks the model's registered write enable there. With five backgrounds, DONE rises at edge 753 from the third START.
+
+Cases of the March bench and the code they guard
+   Each new case of ``march_bench`` was shown to fail once by a temporary edit of the controller on commit 33794c3, which was then reverted. The runs were Icarus runs of ``make march_bench`` around the behavioural model. The table below gives each edit and what the bench printed for the cases it guards.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cases
+        - Temporary edit
+        - Printed
+      * - D7 shorted to D8, RBL7 shorted to RBL8, coupling from bit 4 to bit 5 of word 9
+        - every background solid (0x0000)
+        - "FAIL not asserted at the compare of the faulty word" and "FAIL or FAIL_ADDR not held to the end" in all three, and "FAIL_ADDR wrong at the first mismatch" in the coupling case; every run also printed "accesses differ from March C-" (33 failures)
+      * - first and second pause below the retention voltage
+        - compare with ``!=``
+        - "FAIL not asserted at the compare of the faulty word" and "FAIL or FAIL_ADDR not held to the end" in both (4 failures)
+      * - words 5 and 10 stuck at 1
+        - FAIL_ADDR written at every mismatch
+        - "FAIL or FAIL_ADDR not held to the end", also in the two shorts and the two pauses below the retention voltage (5 failures)
+      * - START during up(w0), in the third background and after DONE
+        - START accepted in every phase
+        - "the macro's write register high at the stop" after edges 17 and 759, "DONE not asserted at the last compare", "accesses differ from March C-", "a write outside an element", "DONE low at the end" and "FAIL on a fault-free memory" (7 failures)
+      * - TM dropped in the third background
+        - background counter left out of the reset, with a start value for Icarus
+        - "the macro's write register high at the stop after edge 33 of segment 2", "DONE before the last compare", "accesses differ from March C-" and "a write outside an element", in this case alone (4 failures)
+      * - stops after edges 17 and 33, every run
+        - WE left as it was outside an element
+        - "the macro's write register high at the stop" after edge 17 and after edge 33, and "a write outside an element", in every run (86 failures)
+
+   The planted fault that takes FAIL_ADDR from the A pins still applies with ``patch -p1`` after its context was moved, and its run printed "FAIL_ADDR wrong at the first mismatch" and "FAIL or FAIL_ADDR not held to the end" for words 0 and 15 stuck at 1 from up(r0) (4 failures).
+
+Clock root buffer over its fanout limit
+   With 67 registers on the gated clock, the stock flow with a buffer distance of 100 um let the root buffer of the tree drive 16 leaf buffers, against the fanout limit of 8 in the kit's Liberty, and the new fanout row read one violator. The clock tree stage alone was rerun on the placed design at other distances. At 70 um the largest fanout of a clock buffer was 8, and at 50 and 30 um it was 5. The flow now uses 50 um, and its run on commit 3986528 (``signoff sim`` of the flow bench, routed layout) read no slew, capacitance or fanout violator.
+
+Density rules on the controller block
+   The platform's KLayout deck, run on one thread on the final GDS of the controller, gave 15 markers on commit f9e13fe and again on commit 3986528, all of them density rules (AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d). With the deck's density rules turned off it gave none. These rules bound the global density of a chip and its coverage in 800 um windows after fill, which a 176 um block alone cannot meet, so the flow counts them apart and prints them in a stretch row.
+
+Write drivers left on through retention
+   The write drivers were enabled by the registered WE alone. A host that wrote and then stopped the clock low left WE at 1 in its register, so every driver held WBL and WBLB at D and not D through the whole retention, and every cell holding the complement leaked through both access devices. The standby bench changed only so that its last captured access was a write, with 15 of the 16 cells of each column holding the complement, drew 474.0 nA at ff, 0.4 V (451.4 nA from VDDA, 22.6 nA from VDDH). Each driver now gates WE with CK in a NAND (WDEN), whose output enables the pull-up, and the pull-down enable is a series stack of WE and CK, so both bitlines are released whenever CK is low. While CK is high and WE is 0, a minimum nMOS holds each bitline to ground, and NEN follows through its conducting data nMOS. An inverter of WDEN was tried first as the pull-down enable. Its off pMOS added 1.2 nA a driver at ff, 0.4 V, 70 C (DC operating point of one driver, 2.42 nA against 1.20 nA for the old driver), which raised standby to 371.1 nA and the five standby_mismatch samples to 400.2 to 406.8 nA. The series stack and 0.3 um long NOR pMOS bring the driver back to 1.22 nA.
+
+   A new project row, standby_write, runs a standby bench whose last captured access is a write of 0x5A5A to row 3, with the other 15 rows holding 0xA5A5. With the final driver (``signoff sim`` at ff, 0.4 V, extracted array, schematic periphery, five mismatch samples) it drew 359.4 to 370.7 nA (331.6 to 341.8 nA from VDDA, 26.6 to 29.0 nA from VDDH), and standby after a read drew 351.9 nA nominal and 378.5 to 391.4 nA in the five standby_mismatch samples. After a read the bitlines leave the read hold at ground and float up toward the level at which the cells' leakage balances, so standby after a read stays above standby after a write.
+
+   The gate must not delay the bitlines. In the address-flip deck at ss, 0.6 V, 0 C, the write of 0xA5A5 to row 8 after 0x5A5A to row 7 flips every bitline. Taken from CK at VDDA/2 (plain ngspice on the deck of ``signoff sim``), WBL0 reached 90% of VDDA at 17.3 ns (16.6 ns on the netlist before this change and the wire loads), WBLB0 fell to 10% at 8.9 ns (11.3 ns), and WWL8 crossed VDDA/2 at 50.8 ns (36.6 ns). The wordline now rises 33.5 ns after the bitline, against 20.0 ns, because the estimated wire loads delay WLEN through the decode replica.
