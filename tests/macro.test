@@ -11,22 +11,7 @@ set tclsh [info nameofexecutable]
 
 proc near {a b tol} {expr {abs($a - $b) <= $tol}}
 
-# A post script's exit status, stdout and stderr, kept apart.
-proc post {script args} {
-    global tclsh root
-    set errors [file join [temporaryDirectory] post_stderr.txt]
-    set status 0
-    if {[catch {exec $tclsh [file join $root scripts $script] {*}$args 2> $errors} out options]} {
-        lassign [dict get $options -errorcode] kind pid code
-        set status [expr {$kind eq "CHILDSTATUS" ? $code : -1}]
-        regsub {\n?child process exited abnormally$} $out "" out
-    }
-    set file [open $errors r]
-    set err [string trim [read $file]]
-    close $file
-    file delete $errors
-    return [list $status $out $err]
-}
+source [file join $here post.tcl]
 proc case_run {name} {
     global cases
     set expect [kea::read_expect [file join $cases $name run.expect]]
@@ -102,18 +87,15 @@ test reads-9 {an expectation line that is not understood fails} -setup {
     kea::read_expect $bad
 } -cleanup {removeFile bad.expect} -returnCodes error -match glob -result {*not understood*}
 
-test reads-10 {read_check.tcl prints the figures of a clean run and exits 0} -body {
+test reads-10 {read_check.tcl exits 0 with the figures of a clean run, and 1 with no figure on a void run} -body {
     lassign [post read_check.tcl [file join $cases macro_ok run.expect] [file join $cases macro_ok]] status out err
     set access [regexp -line -inline {^t_access_ns = (\S+)$} $out]
-    list $status [regexp -line {^errors = 0$} $out] [near [lindex $access 1] $slowest 0.01] $err
-} -result {0 1 1 {}}
-
-test reads-11 {read_check.tcl exits 1 on a void run and prints no figure} -body {
+    set good [list $status [regexp -line {^errors = 0$} $out] [near [lindex $access 1] $slowest 0.01] $err]
     lassign [post read_check.tcl [file join $cases macro_wrong run.expect] [file join $cases macro_wrong]] status out err
-    list $status [regexp -line {^\w+ = } $out] [string match {*1 wrong bits void the figures*} $err]
-} -result {1 0 1}
+    list $good [list $status [regexp -line {^\w+ = } $out] [string match {*1 wrong bits void the figures*} $err]]
+} -result {{0 1 1 {}} {1 0 1}}
 
-test reads-12 {read_check.tcl exits 1 on a missing table and prints no figure} -body {
+test reads-11 {read_check.tcl exits 1 on a missing table and prints no figure} -body {
     lassign [post read_check.tcl [file join $cases macro_ok run.expect] [file join $cases nothing]] status out err
     list $status [regexp -line {^\w+ = } $out] [string match {*missing*} $err]
 } -result {1 0 1}

@@ -43,22 +43,7 @@ proc snm_of {dir} {
 }
 proc near {a b tol} {expr {abs($a - $b) <= $tol}}
 
-# A post script's exit status, stdout and stderr, kept apart.
-proc post {script args} {
-    global tclsh root
-    set errors [file join [temporaryDirectory] post_stderr.txt]
-    set status 0
-    if {[catch {exec $tclsh [file join $root scripts $script] {*}$args 2> $errors} out options]} {
-        lassign [dict get $options -errorcode] kind pid code
-        set status [expr {$kind eq "CHILDSTATUS" ? $code : -1}]
-        regsub {\n?child process exited abnormally$} $out "" out
-    }
-    set file [open $errors r]
-    set err [string trim [read $file]]
-    close $file
-    file delete $errors
-    return [list $status $out $err]
-}
+source [file join $here post.tcl]
 
 set ref_sym [ref_lobe 0.4 40.0 0.20 40.0 0.20 qlow]
 set ref_ql  [ref_lobe 0.4 40.0 0.20 25.0 0.15 qlow]
@@ -122,17 +107,18 @@ test snm-post-1 {snm.tcl prints snm_mv for a good folder} -body {
     near $mv [expr {1000 * min($ref_ql, $ref_qh)}] 0.5
 } -result 1
 
-test snm-post-2 {snm.tcl exits non-zero on a garbled sweep} -body {
-    catch {exec $tclsh [file join $root scripts snm.tcl] [file join $cases garbled]} msg opts
-    list [dict get $opts -code] [string match *CHILDSTATUS* [dict get $opts -errorcode]]
-} -result {1 1}
+test snm-post-2 {snm.tcl exits 1 without a figure on a garbled sweep} -body {
+    lassign [post snm.tcl [file join $cases garbled]] status out err
+    list $status [regexp -line {^\w+ = } $out] [expr {$err ne ""}]
+} -result {1 0 1}
 
-test snm-post-3 {snm.tcl exits non-zero on a missing sweep, from SIGNOFF_DIR} -body {
+test snm-post-3 {snm.tcl exits 1 without a figure on a missing sweep, from SIGNOFF_DIR} -body {
     set env(SIGNOFF_DIR) [file join $cases missing]
-    catch {exec $tclsh [file join $root scripts snm.tcl]} msg opts
+    set result [post snm.tcl]
     unset env(SIGNOFF_DIR)
-    list [dict get $opts -code] [string match *CHILDSTATUS* [dict get $opts -errorcode]]
-} -result {1 1}
+    lassign $result status out err
+    list $status [regexp -line {^\w+ = } $out] [expr {$err ne ""}]
+} -result {1 0 1}
 
 # ---------------------------------------------------------------------------
 test worst-1 {worst min of unequal values, both orders} -body {
@@ -162,8 +148,8 @@ test wm-post-1 {write_margin.tcl prints the worse polarity, in both orders} -set
 
 test wm-post-2 {write_margin.tcl exits 1 without a figure when the start-up write failed} -body {
     lassign [post write_margin.tcl [file join $cases wm_badinit]] status out err
-    list $status $out [string match {*start-up write*} $err]
-} -result {1 {} 1}
+    list $status [regexp -line {^\w+ = } $out] [string match {*start-up write*} $err]
+} -result {1 0 1}
 
 test wm-ends-1 {a cell that flips with both bitlines at VDDA fails, though the search returned 598 mV} -body {
     lassign [post write_margin.tcl [file join $cases wm_allflip]] status out err
@@ -212,7 +198,7 @@ test rr-post-1 {read_ratio.tcl picks the larger femtoampere leak, in both orders
 
 test rr-post-2 {read_ratio.tcl exits 1 without a figure when a cell lost its data} -body {
     lassign [post read_ratio.tcl [file join $cases rr_lost]] status out err
-    list $status $out [string match {*lost its data*} $err]
-} -result {1 {} 1}
+    list $status [regexp -line {^\w+ = } $out] [string match {*lost its data*} $err]
+} -result {1 0 1}
 
 cleanupTests
