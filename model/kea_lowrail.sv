@@ -8,6 +8,7 @@
 // nA and swings in V.
 module kea_lowrail #(
     parameter real T_DECODE,
+    parameter real T_START,
     parameter real C_REPLICA,
     parameter real V_TRIP,
     parameter real I_REPLICA,
@@ -29,16 +30,19 @@ module kea_lowrail #(
     // ========================================================================
     // Read timing
     // ========================================================================
-    // RWL crosses VDDA/2 T_DECODE after the edge. The replica bitline then
-    // falls by its trip swing at the replica current, the sense enable and
-    // comparators take T_SENSE from the trip and the shifters T_SHIFT. A
-    // 3-sigma weak cell must develop the sense swing on its own bitline
-    // within the replica delay. A fF times V over nA is a us, hence the
-    // factor 1000.
-    localparam real T_REPLICA    = 1000.0 * C_REPLICA * V_TRIP / I_REPLICA;
+    // RWL crosses VDDA/2 T_DECODE after the edge, and the replica column
+    // starts to draw its current T_START later, once RWL has settled and
+    // FOOT has fallen. The replica bitline then falls by its trip swing at
+    // the replica current, the sense enable and comparators take T_SENSE
+    // from the trip and the shifters T_SHIFT. A 3-sigma weak cell starts
+    // with the replica and must develop the sense swing on its own bitline
+    // within the replica's discharge. A fF times V over nA is a us, hence
+    // the factor 1000.
+    localparam real T_DISCHARGE  = 1000.0 * C_REPLICA * V_TRIP / I_REPLICA;
+    localparam real T_REPLICA    = T_START + T_DISCHARGE;
     localparam real T_DEVELOP    = 1000.0 * C_RBL * V_SENSE / I_WEAK;
     localparam real T_ACCESS     = T_DECODE + T_REPLICA + T_SENSE + T_SHIFT;
-    localparam real SENSE_MARGIN = T_REPLICA / T_DEVELOP;
+    localparam real SENSE_MARGIN = T_DISCHARGE / T_DEVELOP;
 
     logic [15:0] storage [0:15];
     logic [3:0]  address;

@@ -312,19 +312,19 @@ wave_bench flips "kea_lowrail flips: every address bit switching, as in March C-
 # ============================================================================
 # The behavioural model's transistor reference: one write, then reads of row
 # 15's start data (0x5555) around the written word, so that eight outputs rise
-# in one read and fall in the next. A second table holds the read rows' RWL,
-# RBLR, SAE and the latch outputs, so that each model term can be set against
-# its own span of the read.
+# in one read and fall in the next. A second table holds the read rows' RWL
+# and FOOT, RBLR, SAE and the latch outputs, so that each model term can be
+# set against its own span of the read.
 set operations [list {write 0 0xFFFF} {read 15 0x5555} {read 0 0xFFFF} {read 15 0x5555}]
-set saves "v(xdut.rblr) v(rwl0) v(rwl15)"
-set measures "let rblr = v(xdut.rblr)\nlet rwl0 = v(rwl0)\nlet rwl15 = v(rwl15)\n"
+set saves "v(xdut.rblr) v(rwl0) v(rwl15) v(foot0) v(foot15)"
+set measures "let rblr = v(xdut.rblr)\nlet rwl0 = v(rwl0)\nlet rwl15 = v(rwl15)\nlet foot0 = v(foot0)\nlet foot15 = v(foot15)\n"
 set latches {}
 foreach bit [range $bits] {
     append saves " v(xdut.sq$bit)"
     append measures "let sq$bit = v(xdut.sq$bit)\n"
     lappend latches sq$bit
 }
-append measures "wrdata model_path.dat clk vdda vddh sae rblr rwl0 rwl15 [join $latches]\n"
+append measures "wrdata model_path.dat clk vdda vddh sae rblr rwl0 rwl15 foot0 foot15 [join $latches]\n"
 wave_bench model_access "kea_lowrail model_access: clock to data after one write, cut for the model bench" \
     $operations {margin access void} $saves $measures
 

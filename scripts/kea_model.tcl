@@ -48,7 +48,8 @@ proc kea::model::error_pct {model transistors} {
 }
 
 # Block figures of the replica deck in the model's units (fF, V, nA). The
-# read row's weakest Q - QB must show that every cell kept its 1.
+# read row's weakest Q - QB must show that every cell kept its 1, and RWL0
+# must sit at VDDA in the current bias.
 proc kea::model::block_terms {values vdd swing} {
     set trip [dict get $values vtrip]
     if {!($trip > 0 && $trip < $vdd)} {
@@ -56,6 +57,9 @@ proc kea::model::block_terms {values vdd swing} {
     }
     if {[dict get $values row_state] < $vdd / 2} {
         error "a cell of the read row lost its 1 (Q - QB [dict get $values row_state] V)"
+    }
+    if {abs([dict get $values rwl0] - $vdd) > 0.01 * $vdd} {
+        error "RWL0 of the current bias is [dict get $values rwl0] V, not VDDA"
     }
     set rail [expr {$vdd - $trip}]
     dict create \
@@ -78,6 +82,19 @@ proc kea::model::decode_term {clock wordline} {
         error "the decode deck's events are out of order: clk $clock, rwl $wordline"
     }
     expr {($wordline - $clock) * 1e9}
+}
+
+# RWL at VDDA/2 to the later of RWL at 90% of VDDA and FOOT falling through
+# VDDA/2, when the read stacks draw their current. A FOOT that falls ahead of
+# RWL leaves the RWL edge alone.
+proc kea::model::start_term {wordline settled foot} {
+    if {!([kea::finite $wordline] && [kea::finite $settled] && $wordline > 0 && $settled > $wordline)} {
+        error "the decode deck's RWL did not settle after its midpoint: rwl $wordline, settled $settled"
+    }
+    if {![kea::finite $foot] || $foot <= 0} {
+        error "the decode deck's FOOT did not fall: '$foot'"
+    }
+    expr {(max($settled, $foot) - $wordline) * 1e9}
 }
 
 # RBLR through the trip level to the slowest latch output at VDDA/2.
@@ -115,10 +132,24 @@ proc kea::model::shift_term {pairs} {
 # ============================================================================
 # Whole-macro replica times
 # ============================================================================
-# For each read of the expectation, from the first RWL column (rwl0, rwl15,
-# ...) that rises through VDDA/2 after the read's CLK edge to RBLR falling
-# through the trip level, and to SAE rising through VDDA/2. Returns a list of
-# {edge replica_ns enable_ns}.
+# The RWL column (rwl0, rwl15, ...) that rises through VDDA/2 first between
+# start and finish, as {name time}; empty when none does.
+proc kea::model::read_row {table start finish} {
+    set times [kea::column $table time]
+    set vdda [lindex [kea::column $table vdda] 0]
+    set found {}
+    foreach name [lsearch -all -inline -regexp [dict keys $table] {^rwl[0-9]+$}] {
+        set up [kea::first_after [kea::crossings $times [dict get $table $name] [expr {$vdda / 2}] rise] $start]
+        if {$up ne "" && $up < $finish && (![llength $found] || $up < [lindex $found 1])} {
+            set found [list $name $up]
+        }
+    }
+    return $found
+}
+
+# For each read of the expectation, from its row's RWL rising through VDDA/2
+# to RBLR falling through the trip level, and to SAE rising through VDDA/2.
+# Returns a list of {edge replica_ns enable_ns}.
 proc kea::model::replica_times {table expect trip} {
     set times [kea::column $table time]
     set vdda [lindex [kea::column $table vdda] 0]
@@ -127,8 +158,7 @@ proc kea::model::replica_times {table expect trip} {
     if {!($trip > 0 && $trip < $vdda)} {
         error "the trip level $trip V lies outside the supply"
     }
-    set wordlines [lsearch -all -inline -regexp [dict keys $table] {^rwl[0-9]+$}]
-    if {![llength $wordlines]} { error "the table has no RWL column" }
+    if {![llength [lsearch -all -regexp [dict keys $table] {^rwl[0-9]+$}]]} { error "the table has no RWL column" }
     set rises [kea::crossings $times $clock [expr {$vddh / 2}] rise]
     set falls [kea::crossings $times $clock [expr {$vddh / 2}] fall]
     set trips [kea::crossings $times [kea::column $table rblr] $trip fall]
@@ -140,12 +170,9 @@ proc kea::model::replica_times {table expect trip} {
         set start [lindex $rises $edge]
         set finish [kea::first_after $falls $start]
         if {$finish eq ""} { error "the read at edge $edge has no falling clock edge" }
-        set wordline ""
-        foreach name $wordlines {
-            set up [kea::first_after [kea::crossings $times [dict get $table $name] [expr {$vdda / 2}] rise] $start]
-            if {$up ne "" && $up < $finish && ($wordline eq "" || $up < $wordline)} { set wordline $up }
-        }
-        if {$wordline eq ""} { error "no RWL rose in the read at edge $edge" }
+        set row [kea::model::read_row $table $start $finish]
+        if {![llength $row]} { error "no RWL rose in the read at edge $edge" }
+        set wordline [lindex $row 1]
         set tripped [kea::first_after $trips $wordline]
         set enabled [kea::first_after $enables $wordline]
         if {$tripped eq "" || $tripped > $finish} { error "RBLR did not reach the trip level in the read at edge $edge" }
@@ -153,6 +180,33 @@ proc kea::model::replica_times {table expect trip} {
         lappend result [list $edge [expr {($tripped - $wordline) * 1e9}] [expr {($enabled - $wordline) * 1e9}]]
     }
     if {![llength $result]} { error "the expectation has no read" }
+    return $result
+}
+
+# For each read, FOOT of the read row through VDDA/2 falling, less RWL
+# through VDDA/2 rising, in ns; negative when FOOT leads. Returns a list of
+# {edge lag_ns}.
+proc kea::model::foot_lags {table expect} {
+    set times [kea::column $table time]
+    set vdda [lindex [kea::column $table vdda] 0]
+    set vddh [lindex [kea::column $table vddh] 0]
+    set rises [kea::crossings $times [kea::column $table clk] [expr {$vddh / 2}] rise]
+    set falls [kea::crossings $times [kea::column $table clk] [expr {$vddh / 2}] fall]
+    set result {}
+    foreach read [dict get $expect reads] {
+        set edge [lindex $read 0]
+        if {$edge >= [llength $rises]} { error "no clock edge $edge" }
+        set start [lindex $rises $edge]
+        set finish [kea::first_after $falls $start]
+        if {$finish eq ""} { error "the read at edge $edge has no falling clock edge" }
+        set row [kea::model::read_row $table $start $finish]
+        if {![llength $row]} { error "no RWL rose in the read at edge $edge" }
+        lassign $row name wordline
+        set foot [string map {rwl foot} $name]
+        set down [kea::first_after [kea::crossings $times [kea::column $table $foot] [expr {$vdda / 2}] fall] $start]
+        if {$down eq "" || $down > $finish} { error "$foot did not fall in the read at edge $edge" }
+        lappend result [list $edge [expr {($down - $wordline) * 1e9}]]
+    }
     return $result
 }
 

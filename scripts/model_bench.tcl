@@ -168,12 +168,14 @@ tran 1p 1p
 let i_replica = i(vrblr)\[0\]
 let i_cell = i(vrbl)\[0\]
 let foot = v(foot0)\[0\]
+let wordline = v(rwl0)\[0\]
 let state = vector(16)
 let state\[0\] = v(xc0.q)\[0\] - v(xc0.qb)\[0\]
 [repeat 1 15 "let state\[@\] = v(xr@.q)\[0\] - v(xr@.qb)\[0\]\n"]let weakest = vecmin(state)
 echo \"i_replica = \$&i_replica\"
 echo \"i_cell = \$&i_cell\"
 echo \"foot0 = \$&foot\"
+echo \"rwl0 = \$&wordline\"
 echo \"row_state = \$&weakest\"
 .endc
 .end
@@ -184,15 +186,19 @@ echo \"row_state = \$&weakest\"
 # ============================================================================
 # Decode deck
 # ============================================================================
-# A read of row 0 after one of row 15 from the CLK pin: clock buffer with
-# every register and write driver on CK and CKB, address registers, decoder,
-# timing block and the 16 row drivers. Row 0 carries its 16 cells and the
-# replica's stacks. The estimated wires are those of the core. The run stops
-# once RWL0 is near VDDA.
+# A read of row 0 after a write of row 15, from the CLK pin: clock buffer
+# with every register and write driver on CK and CKB, address registers,
+# decoder, timing block and the 16 row drivers. Row 0 carries its 16 cells
+# and the replica's stacks. The estimated wires are those of the core. The
+# registered WE falls at the edge, the slowest case of the read enables
+# (R1 then trails R2), so FOOT0 may fall after RWL0 has risen. The run stops
+# once RWL0 has settled and FOOT0 is down.
 proc decode_deck {} {
     global vdd vddh limit half pin
-    set high [expr {0.9 * $vdd}]
-    set text [head "kea_lowrail model decode: clock pin to RWL0 in a read of row 0 after row 15"]
+    set high [expr {0.95 * $vdd}]
+    set low [expr {0.25 * $vdd}]
+    set settled [expr {0.9 * $vdd}]
+    set text [head "kea_lowrail model decode: clock pin to RWL0 and FOOT0 in a read of row 0 after a write of row 15"]
     append text "
 * supplies and clock pin
 vvdda vdda 0 {vdd}
@@ -205,12 +211,12 @@ xclk clk ck ckb vdda 0 kea_clkbuf
 xwck  ck  0 kea_wire um=155.8
 xwckb ckb 0 kea_wire um=155.8
 
-* registers: address 15 to 0, data 0, WE 0
+* registers: address 15 to 0, data 0, WE 1 to 0
 vlow low 0 0
 [repeat 0 3 "xra@ low ck ckb a@q a@n vdda 0 kea_dff\n"][repeat 0 15 "xrd@ low ck ckb d@q d@n vdda 0 kea_dff\n"]xrwe low ck ckb weq wen vdda 0 kea_dff
 xwweq weq 0 kea_wire um=112.6
 .ic [join [lmap bit {0 1 2 3} {string cat "v(a${bit}q)=\{vdd\} v(a${bit}n)=0"}]]
-.ic [join [lmap bit [kea::model::names ""] {string cat "v(d${bit}q)=0 v(d${bit}n)=\{vdd\}"}]] v(weq)=0 v(wen)={vdd}
+.ic [join [lmap bit [kea::model::names ""] {string cat "v(d${bit}q)=0 v(d${bit}n)=\{vdd\}"}]] v(weq)={vdd} v(wen)=0
 
 * decoder and row selects
 xdec a0q a0n a1q a1n a2q a2n a3q a3n [join [kea::model::names row]] vdda 0 kea_rowdec
@@ -236,16 +242,22 @@ vrbl rbl 0 {vdd}
 
 * columns: precharge and write drivers
 [repeat 0 15 "xpre@ rbl pre vdda kea_precharge\nxwd@ d@q weq ck ckb wbl@ wblb@ vdda 0 kea_wdrv\n"]
-.save v(clk) v(rwl0)
+.save v(clk) v(rwl0) v(foot0)
 .control
-stop when time > 21n when v(rwl0) > $high
+stop when time > 21n when v(rwl0) > $high when v(foot0) < $low
 tran 0.1n ${limit}n
 let t_clk = -1
 let t_rwl = -1
+let t_settled = -1
+let t_foot = -1
 meas tran t_clk when v(clk)=$pin rise=1
 meas tran t_rwl when v(rwl0)=$half rise=1 td=20n
+meas tran t_settled when v(rwl0)=$settled rise=1 td=20n
+meas tran t_foot when v(foot0)=$half fall=1 td=20n
 echo \"t_clk = \$&t_clk\"
 echo \"t_rwl = \$&t_rwl\"
+echo \"t_settled = \$&t_settled\"
+echo \"t_foot = \$&t_foot\"
 .endc
 .end
 "
@@ -365,15 +377,17 @@ if {[catch {
     cd $folder
 
     set log [spice model_replica [replica_deck]]
-    set values [kea::model::figures $log {vtrip q_replica q_rbl i_replica i_cell foot0 row_state}]
+    set values [kea::model::figures $log {vtrip q_replica q_rbl i_replica i_cell foot0 rwl0 row_state}]
     set blocks [kea::model::block_terms $values $vdd $swing]
     set parameters $blocks
     set lift [expr {[dict get $values foot0] * 1e3}]
 
     if {$mode in {access path}} {
         set log [spice model_decode [decode_deck]]
-        set times [kea::model::figures $log {t_clk t_rwl}]
+        set times [kea::model::figures $log {t_clk t_rwl t_settled t_foot}]
         set decode [kea::model::decode_term [dict get $times t_clk] [dict get $times t_rwl]]
+        set start [kea::model::start_term [dict get $times t_rwl] [dict get $times t_settled] [dict get $times t_foot]]
+        set foot_lag [expr {([dict get $times t_foot] - [dict get $times t_rwl]) * 1e9}]
 
         set rate [expr {[dict get $blocks I_REPLICA] / [dict get $blocks C_REPLICA] * 1e6}]
         set log [spice model_comparator [comparator_deck [dict get $values vtrip] $rate]]
@@ -387,6 +401,7 @@ if {[catch {
                                               [list [dict get $times t_sq1] [dict get $times t_q1]]]]
 
         dict set parameters T_DECODE $decode
+        dict set parameters T_START $start
         dict set parameters T_SENSE $sense
         dict set parameters T_SHIFT $shift
 
@@ -400,18 +415,19 @@ if {[catch {
             set macro [kea::check_run $table $expect]
             set table [kea::read_table [file join $folder $path_table]]
             set replica [kea::model::replica_times $table $expect [dict get $values vtrip]]
+            set lags [kea::model::foot_lags $table $expect]
         }
     } else {
         # The margin needs no delay term, so the model's access time is
         # left out of this bench.
-        foreach key {T_DECODE T_SENSE T_SHIFT} { dict set parameters $key 0.0 }
+        foreach key {T_DECODE T_START T_SENSE T_SHIFT} { dict set parameters $key 0.0 }
     }
 
     set options {}
     dict for {key value} $parameters { lappend options -Pkea_model_tb.$key=$value }
     exec iverilog -g2012 -Wall -Wno-timescale -s kea_model_tb -o model_tb.vvp {*}$options \
         [file join $root model kea_lowrail.sv] [file join $root tb kea_model_tb.sv] 2>@1
-    set names {t_replica_ns t_develop_ns margin_ratio}
+    set names {t_replica_ns t_discharge_ns t_develop_ns margin_ratio}
     if {$mode in {access path}} {
         exec vvp -n model_tb.vvp > model_tb.log 2>@1
         lappend names t_model_ns
@@ -432,6 +448,8 @@ puts [format "foot_lift_mv = %.6g" $lift]
 dict for {name value} [dict remove $model t_model_ns] { puts [format "%s = %.6g" $name $value] }
 if {$mode in {access path}} {
     puts [format "t_decode_ns = %.6g" $decode]
+    puts [format "t_start_ns = %.6g" $start]
+    puts [format "foot_after_rwl_ns = %.6g" $foot_lag]
     puts [format "t_sense_ns = %.6g" $sense]
     puts [format "t_shift_ns = %.6g" $shift]
     puts [format "t_model_ns = %.6g" [dict get $model t_model_ns]]
@@ -446,6 +464,9 @@ if {$mode eq "access"} {
         lassign $read edge trip enable
         puts [format "t_replica_edge%d_ns = %.6g" $edge $trip]
         puts [format "t_enable_edge%d_ns = %.6g" $edge $enable]
+    }
+    foreach lag $lags {
+        puts [format "foot_after_rwl_edge%d_ns = %.6g" {*}$lag]
     }
     set slowest [kea::model::replica_reference $replica]
     puts [format "t_replica_macro_ns = %.6g" $slowest]

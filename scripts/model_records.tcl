@@ -13,7 +13,7 @@ set folder   build/records
 set retention 0.3
 
 set blocks {c_replica C_REPLICA v_trip V_TRIP i_replica I_REPLICA c_rbl C_RBL v_sense V_SENSE
-            i_weak I_WEAK t_decode_ns T_DECODE t_sense_ns T_SENSE t_shift_ns T_SHIFT}
+            i_weak I_WEAK t_decode_ns T_DECODE t_start_ns T_START t_sense_ns T_SENSE t_shift_ns T_SHIFT}
 
 file mkdir $folder
 

@@ -55,6 +55,7 @@ module kea_march_tb;
     // than that.
     kea_lowrail #(
         .T_DECODE    (10.0),
+        .T_START     (0.0),
         .C_REPLICA   (100.0),
         .V_TRIP      (0.2),
         .I_REPLICA   (1000.0),

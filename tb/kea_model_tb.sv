@@ -7,6 +7,7 @@
 // with -P from its simulations at the corner.
 module kea_model_tb #(
     parameter real T_DECODE,
+    parameter real T_START,
     parameter real C_REPLICA,
     parameter real V_TRIP,
     parameter real I_REPLICA,
@@ -28,6 +29,7 @@ module kea_model_tb #(
 
     kea_lowrail #(
         .T_DECODE    (T_DECODE),
+        .T_START     (T_START),
         .C_REPLICA   (C_REPLICA),
         .V_TRIP      (V_TRIP),
         .I_REPLICA   (I_REPLICA),
@@ -86,6 +88,7 @@ module kea_model_tb #(
             $display("t_model_ns = %.4f", access);
         end
         $display("t_replica_ns = %.4f", memory.T_REPLICA);
+        $display("t_discharge_ns = %.4f", memory.T_DISCHARGE);
         $display("t_develop_ns = %.4f", memory.T_DEVELOP);
         $display("margin_ratio = %.4f", memory.SENSE_MARGIN);
         $finish;

@@ -7,6 +7,7 @@
 // with -P from the model bench's block runs at the corner and supply.
 module kea_record_tb #(
     parameter real T_DECODE,
+    parameter real T_START,
     parameter real C_REPLICA,
     parameter real V_TRIP,
     parameter real I_REPLICA,
@@ -46,6 +47,7 @@ module kea_record_tb #(
 
     kea_lowrail #(
         .T_DECODE    (T_DECODE),
+        .T_START     (T_START),
         .C_REPLICA   (C_REPLICA),
         .V_TRIP      (V_TRIP),
         .I_REPLICA   (I_REPLICA),

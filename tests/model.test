@@ -38,7 +38,7 @@ test figures-3 {a missing log fails} -body {
 # Replica: 30 fC over 0.6 - 0.3 V is 100 fF, 5 uA drawn is 5000 nA. Column:
 # 2 fC over 0.2 V is 10 fF, 1.25 uA is 1250 nA.
 test blocks-1 {known block figures in the model's units} -body {
-    set values [kea::model::figures [file join $cases blocks_ok.log] {vtrip q_replica q_rbl i_replica i_cell foot0 row_state}]
+    set values [kea::model::figures [file join $cases blocks_ok.log] {vtrip q_replica q_rbl i_replica i_cell foot0 rwl0 row_state}]
     set terms [kea::model::block_terms $values 0.6 0.2]
     list [near [dict get $terms C_REPLICA] 100.0 1e-9] [near [dict get $terms V_TRIP] 0.3 1e-12] \
         [near [dict get $terms I_REPLICA] 5000.0 1e-9] [near [dict get $terms C_RBL] 10.0 1e-9] \
@@ -46,16 +46,22 @@ test blocks-1 {known block figures in the model's units} -body {
 } -result {1 1 1 1 1 0.2}
 
 test blocks-2 {a read current of the wrong sign fails} -body {
-    kea::model::block_terms {vtrip 0.3 q_replica 3e-14 q_rbl 2e-15 i_replica 5e-6 i_cell -1.25e-6 row_state 0.599} 0.6 0.2
+    kea::model::block_terms {vtrip 0.3 q_replica 3e-14 q_rbl 2e-15 i_replica 5e-6 i_cell -1.25e-6 rwl0 0.5995 row_state 0.599} 0.6 0.2
 } -returnCodes error -match glob -result {I_REPLICA is not positive*}
 
 test blocks-3 {a trip level outside the supply fails} -body {
-    kea::model::block_terms {vtrip 0.7 q_replica 3e-14 q_rbl 2e-15 i_replica -5e-6 i_cell -1.25e-6 row_state 0.599} 0.6 0.2
+    kea::model::block_terms {vtrip 0.7 q_replica 3e-14 q_rbl 2e-15 i_replica -5e-6 i_cell -1.25e-6 rwl0 0.5995 row_state 0.599} 0.6 0.2
 } -returnCodes error -match glob -result {*outside the supply}
 
 test blocks-4 {a read row whose cell lost its 1 fails} -body {
-    kea::model::block_terms {vtrip 0.3 q_replica 3e-14 q_rbl 2e-15 i_replica -5e-6 i_cell -1.25e-6 row_state -0.59} 0.6 0.2
+    kea::model::block_terms {vtrip 0.3 q_replica 3e-14 q_rbl 2e-15 i_replica -5e-6 i_cell -1.25e-6 rwl0 0.5995 row_state -0.59} 0.6 0.2
 } -returnCodes error -match glob -result {a cell of the read row lost its 1*}
+
+test blocks-5 {a current bias with RWL0 off VDDA by more than 1% fails, at 0.5 percent it passes} -body {
+    set values {vtrip 0.3 q_replica 3e-14 q_rbl 2e-15 i_replica -5e-6 i_cell -1.25e-6 rwl0 0.58 row_state 0.599}
+    list [catch {kea::model::block_terms $values 0.6 0.2} message] $message \
+        [catch {kea::model::block_terms [dict replace $values rwl0 0.597] 0.6 0.2}]
+} -result {1 {RWL0 of the current bias is 0.58 V, not VDDA} 0}
 
 # ============================================================================
 # Delay terms
@@ -68,6 +74,21 @@ test decode-1 {CLK at 20.5 ns and RWL at 36.7 ns give 16.2 ns} -body {
 test decode-2 {an RWL before the clock, or none, fails} -body {
     list [catch {kea::model::decode_term 20.5e-9 10e-9} one] $one [catch {kea::model::decode_term 20.5e-9 -1} two]
 } -result {1 {the decode deck's events are out of order: clk 20.5e-9, rwl 10e-9} 1}
+
+# RWL at VDDA/2 at 35.0 ns and at 90% at 36.5 ns.
+test start-1 {a FOOT that falls after RWL has settled sets the start, 2.0 ns} -body {
+    format %.3f [kea::model::start_term 35.0e-9 36.5e-9 37.0e-9]
+} -result 2.000
+
+test start-2 {a FOOT that falls first, or between the RWL crossings, leaves the RWL edge, 1.5 ns} -body {
+    list [format %.3f [kea::model::start_term 35.0e-9 36.5e-9 34.0e-9]] \
+        [format %.3f [kea::model::start_term 35.0e-9 36.5e-9 35.8e-9]]
+} -result {1.500 1.500}
+
+test start-3 {an RWL that never settled, or a FOOT that never fell, fails} -body {
+    list [catch {kea::model::start_term 35.0e-9 -1 37.0e-9} one] $one \
+        [catch {kea::model::start_term 35.0e-9 36.5e-9 -1} two] $two
+} -result {1 {the decode deck's RWL did not settle after its midpoint: rwl 35.0e-9, settled -1} 1 {the decode deck's FOOT did not fall: '-1'}}
 
 # Trip at 27 ns; column c latches 15 + c/10 ns later, except column 7 at 19 ns.
 proc latches {} {
@@ -184,6 +205,44 @@ test replica-6 {a read whose RWL never rose fails} -body {
     dict set table rwl0 [lrepeat [llength [dict get $table time]] 0.0]
     kea::model::replica_times $table $replica_reads 0.3
 } -returnCodes error -result {no RWL rose in the read at edge 2}
+
+# FOOT of each read row falls through 0.3 V $lag ns after its RWL does, and
+# rises again with the clock.
+proc foot_table {lags} {
+    set table [replica_table {8.0 11.0 9.0}]
+    set points [dict create foot15 {0 0.6} foot0 {0 0.6}]
+    foreach edge {1 2 3} row {foot15 foot0 foot15} lag $lags {
+        set down [expr {($edge + 0.5) * 1e-6 + 21e-9 + $lag * 1e-9}]
+        set fall [expr {($edge + 1) * 1e-6}]
+        dict lappend points $row [expr {$down - 1e-9}] 0.6 [expr {$down + 1e-9}] 0.0 $fall 0.0 [expr {$fall + 1e-9}] 0.6
+    }
+    set old [dict get $table time]
+    set times $old
+    dict for {row list} $points {
+        dict lappend points $row 4.25e-6 0.6
+        lappend times {*}[dict keys [dict get $points $row]]
+    }
+    set times [lsort -real -unique $times]
+    set result [dict create time $times]
+    dict for {name values} [dict remove $table time] {
+        dict set result $name [lmap t $times {kea::value_at $old $values $t}]
+    }
+    dict for {row list} $points {
+        dict set result $row [lmap t $times {kea::value_at [dict keys $list] [dict values $list] $t}]
+    }
+    return $result
+}
+
+test foot-1 {each read's FOOT lag, the late FOOT in the middle and in both orders} -body {
+    list [rounded [kea::model::foot_lags [foot_table {-1.0 2.5 -0.5}] $replica_reads]] \
+        [rounded [kea::model::foot_lags [foot_table {-0.5 2.5 -1.0}] $replica_reads]]
+} -result {{{1.000 -1.000} {2.000 2.500} {3.000 -0.500}} {{1.000 -0.500} {2.000 2.500} {3.000 -1.000}}}
+
+test foot-2 {a table without the read row's FOOT, or a FOOT that stays high, fails} -body {
+    set table [foot_table {-1.0 2.5 -0.5}]
+    list [catch {kea::model::foot_lags [dict remove $table foot0] $replica_reads} one] $one \
+        [catch {kea::model::foot_lags [dict replace $table foot15 [lrepeat [llength [dict get $table time]] 0.6]] $replica_reads} two] $two
+} -result {1 {the table has no column foot0} 1 {foot15 did not fall in the read at edge 1}}
 
 test replica-7 {the replica table of a garbled file fails} -setup {
     set garbled [makeFile " time clk vdda vddh sae rblr rwl0 rwl15\n 0 0 0.6 1.2 0 0.6 0 nan\n" replica.dat]
