@@ -133,19 +133,29 @@ test cells-2 {cells that all hold give no flip and the weakest margin} -body {
 # Write windows
 # ============================================================================
 
-# Two writes at the CLK edges of 0.5 and 1.5 us. The header gate of the
-# written row is high from $hdr0 to $hdr1 after its edge and its WWL from
-# $wwl0 to $wwl1, and both lines of row $short fall 100 ns earlier.
-proc window_table {hdr0 hdr1 wwl0 wwl1 {short 1}} {
-    set clock {0 0 0.5e-6 0 0.501e-6 1.2 1e-6 1.2 1.001e-6 0 1.5e-6 0 1.501e-6 1.2 2e-6 1.2 2.001e-6 0 2.25e-6 0}
+# One write a 1 us cycle, write k at the CLK edge of k + 0.5 us to row k. The
+# header gate of the written row is high from $hdr0 to $hdr1 after its edge
+# and its WWL from $wwl0 to $wwl1, and both lines of write k fall the k-th
+# entry of $shortenings (ns) earlier.
+proc window_table {hdr0 hdr1 wwl0 wwl1 {shortenings {0 100}}} {
+    set count [llength $shortenings]
+    set clock {0 0}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend clock [expr {($k + 0.5) * 1e-6}] 0 [expr {($k + 0.501) * 1e-6}] 1.2 \
+            [expr {($k + 1) * 1e-6}] 1.2 [expr {($k + 1.001) * 1e-6}] 0
+    }
+    set end [expr {($count + 0.25) * 1e-6}]
+    lappend clock $end 0
     set lines [dict create clk $clock]
-    foreach row {0 1} start {0.5e-6 1.5e-6} {
-        set shorten [expr {$row == $short ? 100e-9 : 0}]
+    set row 0
+    foreach shorten $shortenings {
+        set start [expr {($row + 0.5) * 1e-6}]
         foreach name {hdr wwl} rise [list $hdr0 $wwl0] fall [list $hdr1 $wwl1] {
             set up [expr {$start + $rise}]
-            set down [expr {$start + $fall - $shorten}]
-            dict set lines $name$row [list 0 0.0 $up 0.0 [expr {$up + 1e-9}] 0.6 $down 0.6 [expr {$down + 1e-9}] 0.0 2.25e-6 0.0]
+            set down [expr {$start + $fall - $shorten * 1e-9}]
+            dict set lines $name$row [list 0 0.0 $up 0.0 [expr {$up + 1e-9}] 0.6 $down 0.6 [expr {$down + 1e-9}] 0.0 $end 0.0]
         }
+        incr row
     }
     set grid {}
     dict for {name points} $lines { lappend grid {*}[dict keys $points] }
@@ -166,9 +176,16 @@ test window-1 {the overlap of header off and WWL high, whichever comes first, sm
 
 test window-3 {the shorter write first or second gives the same window} -body {
     set expect [dict create data x end 2.25 flags window reads {} writes {{0 0} {1 1}} cells {}]
-    set first [dict get [kea::check_run [window_table 10e-9 400e-9 30e-9 420e-9 0] $expect] write_window_ns]
-    set second [dict get [kea::check_run [window_table 10e-9 400e-9 30e-9 420e-9 1] $expect] write_window_ns]
+    set first [dict get [kea::check_run [window_table 10e-9 400e-9 30e-9 420e-9 {100 0}] $expect] write_window_ns]
+    set second [dict get [kea::check_run [window_table 10e-9 400e-9 30e-9 420e-9 {0 100}] $expect] write_window_ns]
     list [near $first 270.0 0.01] [near $second 270.0 0.01]
+} -result {1 1}
+
+test window-4 {three writes, the shortest in the middle, its neighbours in both orders} -body {
+    set expect [dict create data x end 3.25 flags window reads {} writes {{0 0} {1 1} {2 2}} cells {}]
+    set one [dict get [kea::check_run [window_table 10e-9 400e-9 30e-9 420e-9 {40 100 0}] $expect] write_window_ns]
+    set two [dict get [kea::check_run [window_table 10e-9 400e-9 30e-9 420e-9 {0 100 40}] $expect] write_window_ns]
+    list [near $one 270.0 0.01] [near $two 270.0 0.01]
 } -result {1 1}
 
 test window-2 {a WWL that never rises leaves no window} -body {

@@ -129,6 +129,13 @@ test worst-2 {worst max of unequal values, both orders} -body {
     list [kea::worst max {4e-15 6e-16}] [kea::worst max {6e-16 4e-15}]
 } -result {4e-15 4e-15}
 
+test worst-4 {sixteen values, the worst at bit 7, forward and reversed} -body {
+    set leaks [lmap bit {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {$bit == 7 ? 9e-15 : (1 + $bit) * 1e-16}}]
+    set margins [lmap bit {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {$bit == 7 ? 12.5 : 100.0 - $bit}}]
+    list [kea::worst max $leaks] [kea::worst max [lreverse $leaks]] \
+        [kea::worst min $margins] [kea::worst min [lreverse $margins]]
+} -result {9e-15 9e-15 12.5 12.5}
+
 test worst-3 {worst rejects a non-number and an unknown direction} -body {
     list [catch {kea::worst min {1 nan}}] [catch {kea::worst low {1 2}}] [catch {kea::worst min {}}]
 } -result {1 1 1}
