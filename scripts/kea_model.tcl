@@ -210,6 +210,63 @@ proc kea::model::foot_lags {table expect} {
     return $result
 }
 
+# First crossing of a level after t in either direction; empty when none.
+proc kea::model::first_cross {times values level t} {
+    set found {}
+    foreach direction {rise fall} {
+        set at [kea::first_after [kea::crossings $times $values $level $direction] $t]
+        if {$at ne ""} { lappend found $at }
+    }
+    if {![llength $found]} { return "" }
+    tcl::mathfunc::min {*}$found
+}
+
+# Each read's span of every model term, in ns: CLK at VDDH/2 to RWL at
+# VDDA/2 (decode), RWL to RBLR through the trip level (replica), the trip to
+# the last latch output sqN through VDDA/2 (sense), and the longest latch to
+# pin qN through VDDH/2 (shift). Only latches that switch after the trip
+# count. Returns a list of {edge decode replica sense shift}.
+proc kea::model::term_times {table expect trip} {
+    set times [kea::column $table time]
+    set vdda [lindex [kea::column $table vdda] 0]
+    set vddh [lindex [kea::column $table vddh] 0]
+    set clock [kea::column $table clk]
+    set rises [kea::crossings $times $clock [expr {$vddh / 2}] rise]
+    set falls [kea::crossings $times $clock [expr {$vddh / 2}] fall]
+    set trips [kea::crossings $times [kea::column $table rblr] $trip fall]
+    set latches [lsearch -all -inline -regexp [dict keys $table] {^sq[0-9]+$}]
+    if {![llength $latches]} { error "the table has no latch column" }
+    set result {}
+    foreach read [dict get $expect reads] {
+        set edge [lindex $read 0]
+        if {$edge >= [llength $rises]} { error "no clock edge $edge" }
+        set start [lindex $rises $edge]
+        set finish [kea::first_after $falls $start]
+        if {$finish eq ""} { error "the read at edge $edge has no falling clock edge" }
+        set row [kea::model::read_row $table $start $finish]
+        if {![llength $row]} { error "no RWL rose in the read at edge $edge" }
+        set wordline [lindex $row 1]
+        set tripped [kea::first_after $trips $wordline]
+        if {$tripped eq "" || $tripped > $finish} { error "RBLR did not reach the trip level in the read at edge $edge" }
+        set last ""
+        set shift ""
+        foreach latch $latches {
+            set pin [string range $latch 1 end]
+            set switched [kea::model::first_cross $times [dict get $table $latch] [expr {$vdda / 2}] $tripped]
+            if {$switched eq "" || $switched > $finish} continue
+            set followed [kea::model::first_cross $times [kea::column $table $pin] [expr {$vddh / 2}] $switched]
+            if {$followed eq "" || $followed > $finish} { error "$pin did not follow its latch in the read at edge $edge" }
+            if {$last eq "" || $switched > $last} { set last $switched }
+            if {$shift eq "" || $followed - $switched > $shift} { set shift [expr {$followed - $switched}] }
+        }
+        if {$last eq ""} { error "no latch switched in the read at edge $edge" }
+        lappend result [lmap value [list [expr {$wordline - $start}] [expr {$tripped - $wordline}] \
+                                        [expr {$last - $tripped}] $shift] {expr {$value * 1e9}}]
+        set result [lreplace $result end end [linsert [lindex $result end] 0 $edge]]
+    }
+    return $result
+}
+
 # The slowest read's replica time of a replica_times list.
 proc kea::model::replica_reference {reads} {
     kea::worst max [lmap read $reads {lindex $read 1}]

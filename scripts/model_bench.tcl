@@ -411,11 +411,20 @@ if {[catch {
             set deck [read_text [file join $root bench model_access.sp]]
             spice model_access [kea::model::adapt_deck $deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $flat]
             set expect [kea::read_expect [file join $root bench model_access.expect]]
-            set table [kea::read_table [file join $folder [dict get $expect data]]]
-            set macro [kea::check_run $table $expect]
+            set pins [kea::read_table [file join $folder [dict get $expect data]]]
+            set macro [kea::check_run $pins $expect]
             set table [kea::read_table [file join $folder $path_table]]
             set replica [kea::model::replica_times $table $expect [dict get $values vtrip]]
             set lags [kea::model::foot_lags $table $expect]
+
+            # Both tables hold the same timepoints of the one run.
+            if {[dict get $pins time] ne [dict get $table time]} {
+                error "$path_table and [dict get $expect data] do not share their timepoints"
+            }
+            foreach column [lsearch -all -inline -regexp [dict keys $pins] {^q[0-9]+$}] {
+                dict set table $column [dict get $pins $column]
+            }
+            set spans [kea::model::term_times $table $expect [dict get $values vtrip]]
         }
     } else {
         # The margin needs no delay term, so the model's access time is
@@ -467,6 +476,17 @@ if {$mode eq "access"} {
     }
     foreach lag $lags {
         puts [format "foot_after_rwl_edge%d_ns = %.6g" {*}$lag]
+    }
+
+    # each term's span in the whole macro, by read and at its slowest
+    foreach span $spans {
+        lassign $span edge decode trip sense shift
+        puts [format "macro_decode_edge%d_ns = %.6g" $edge $decode]
+        puts [format "macro_sense_edge%d_ns = %.6g" $edge $sense]
+        puts [format "macro_shift_edge%d_ns = %.6g" $edge $shift]
+    }
+    foreach name {decode sense shift} index {1 3 4} {
+        puts [format "macro_%s_ns = %.6g" $name [kea::worst max [lmap span $spans {lindex $span $index}]]]
     }
     set slowest [kea::model::replica_reference $replica]
     puts [format "t_replica_macro_ns = %.6g" $slowest]

@@ -206,31 +206,34 @@ test replica-6 {a read whose RWL never rose fails} -body {
     kea::model::replica_times $table $replica_reads 0.3
 } -returnCodes error -result {no RWL rose in the read at edge 2}
 
+# A table with more columns, each given as {time value ...} points, on the
+# union of both time grids.
+proc with_lines {table points} {
+    set old [dict get $table time]
+    set times $old
+    dict for {name list} $points { lappend times {*}[dict keys $list] }
+    set times [lsort -real -unique $times]
+    set result [dict create time $times]
+    dict for {name values} [dict remove $table time] {
+        dict set result $name [lmap t $times {kea::value_at $old $values $t}]
+    }
+    dict for {name list} $points {
+        dict set result $name [lmap t $times {kea::value_at [dict keys $list] [dict values $list] $t}]
+    }
+    return $result
+}
+
 # FOOT of each read row falls through 0.3 V $lag ns after its RWL does, and
 # rises again with the clock.
 proc foot_table {lags} {
-    set table [replica_table {8.0 11.0 9.0}]
     set points [dict create foot15 {0 0.6} foot0 {0 0.6}]
     foreach edge {1 2 3} row {foot15 foot0 foot15} lag $lags {
         set down [expr {($edge + 0.5) * 1e-6 + 21e-9 + $lag * 1e-9}]
         set fall [expr {($edge + 1) * 1e-6}]
         dict lappend points $row [expr {$down - 1e-9}] 0.6 [expr {$down + 1e-9}] 0.0 $fall 0.0 [expr {$fall + 1e-9}] 0.6
     }
-    set old [dict get $table time]
-    set times $old
-    dict for {row list} $points {
-        dict lappend points $row 4.25e-6 0.6
-        lappend times {*}[dict keys [dict get $points $row]]
-    }
-    set times [lsort -real -unique $times]
-    set result [dict create time $times]
-    dict for {name values} [dict remove $table time] {
-        dict set result $name [lmap t $times {kea::value_at $old $values $t}]
-    }
-    dict for {row list} $points {
-        dict set result $row [lmap t $times {kea::value_at [dict keys $list] [dict values $list] $t}]
-    }
-    return $result
+    dict for {row list} $points { dict lappend points $row 4.25e-6 0.6 }
+    with_lines [replica_table {8.0 11.0 9.0}] $points
 }
 
 test foot-1 {each read's FOOT lag, the late FOOT in the middle and in both orders} -body {
@@ -243,6 +246,46 @@ test foot-2 {a table without the read row's FOOT, or a FOOT that stays high, fai
     list [catch {kea::model::foot_lags [dict remove $table foot0] $replica_reads} one] $one \
         [catch {kea::model::foot_lags [dict replace $table foot15 [lrepeat [llength [dict get $table time]] 0.6]] $replica_reads} two] $two
 } -result {1 {the table has no column foot0} 1 {foot15 did not fall in the read at edge 1}}
+
+# Replica delays of 8, 11 and 9 ns. Every latch sqN toggles in every read,
+# $sense ns after the trip, and its pin qN $shift ns after the latch.
+proc path_table {sense shift} {
+    set points [dict create]
+    foreach bit {0 1 2} { dict set points sq$bit {0 0.0}; dict set points q$bit {0 0.0} }
+    set level 0
+    foreach edge {1 2 3} delay {8.0 11.0 9.0} latches $sense pins $shift {
+        set tripped [expr {($edge + 0.5) * 1e-6 + (21.0 + $delay) * 1e-9}]
+        set old $level
+        set level [expr {1 - $level}]
+        foreach bit {0 1 2} latch $latches pin $pins {
+            set at [expr {$tripped + $latch * 1e-9}]
+            dict lappend points sq$bit [expr {$at - 0.1e-9}] [expr {0.6 * $old}] [expr {$at + 0.1e-9}] [expr {0.6 * $level}]
+            set at [expr {$at + $pin * 1e-9}]
+            dict lappend points q$bit [expr {$at - 0.1e-9}] [expr {1.2 * $old}] [expr {$at + 0.1e-9}] [expr {1.2 * $level}]
+        }
+    }
+    dict for {name list} $points { dict lappend points $name 4.25e-6 [lindex $list end] }
+    with_lines [replica_table {8.0 11.0 9.0}] $points
+}
+
+set path_sense {{5 12 7} {6 4 9} {3 8 5}}
+set path_shift {{2 3.5 1} {1.5 2.5 1} {2 2 4}}
+
+test terms-1 {each read's four spans, the slowest latch and pin anywhere in the word} -body {
+    rounded [kea::model::term_times [path_table $path_sense $path_shift] $replica_reads 0.3]
+} -result {{1.000 20.500 8.000 12.000 3.500} {2.000 20.500 11.000 9.000 2.500} {3.000 20.500 9.000 8.000 4.000}}
+
+test terms-2 {the bits in the other order give the same spans} -body {
+    rounded [kea::model::term_times [path_table [lmap r $path_sense {lreverse $r}] [lmap r $path_shift {lreverse $r}]] \
+                 $replica_reads 0.3]
+} -result {{1.000 20.500 8.000 12.000 3.500} {2.000 20.500 11.000 9.000 2.500} {3.000 20.500 9.000 8.000 4.000}}
+
+test terms-3 {a pin that does not follow its latch, or no latch that switches, fails} -body {
+    set table [path_table $path_sense $path_shift]
+    set flat [lrepeat [llength [dict get $table time]] 0.0]
+    list [catch {kea::model::term_times [dict replace $table q1 $flat] $replica_reads 0.3} one] $one \
+        [catch {kea::model::term_times [dict replace $table sq0 $flat sq1 $flat sq2 $flat] $replica_reads 0.3} two] $two
+} -result {1 {q1 did not follow its latch in the read at edge 1} 1 {no latch switched in the read at edge 1}}
 
 test replica-7 {the replica table of a garbled file fails} -setup {
     set garbled [makeFile " time clk vdda vddh sae rblr rwl0 rwl15\n 0 0 0.6 1.2 0 0.6 0 nan\n" replica.dat]
