@@ -175,9 +175,12 @@ test wm-ends-3 {a result one step below the top or one step above the bottom fai
         $status_bottom $out_bottom [string match {*w1 margin -298.242 mV lies within one step*} $err_bottom]
 } -result {1 {} 1 1 {} 1}
 
-test wm-ends-4 {two steps from either end is a margin: known answer -296.484 mV} -body {
-    post write_margin.tcl [file join $cases wm_inside]
-} -result {0 {margin_mv = -296.484} {}}
+# The search spans -300 to 600 mV in 512 steps of 1.758 mV. The case sits two
+# steps inside each end, w0 below the top and w1 above the bottom.
+test wm-ends-4 {two steps from either end is a margin: known answer bottom plus two steps} -body {
+    set answer [format "margin_mv = %.3f" [expr {-300.0 + 2 * 900.0 / 512}]]
+    list [post write_margin.tcl [file join $cases wm_inside]] $answer
+} -result {{0 {margin_mv = -296.484} {}} {margin_mv = -296.484}}
 
 test wm-ends-5 {a log without an end check, or no log, fails} -body {
     lassign [post write_margin.tcl [file join $cases wm_short]] status_short out_short err_short
