@@ -417,7 +417,93 @@ Stops reproduced by the address-flip bench
    Gear also ran the bench to its end at ff, 0.8 V (8,877 iterations), where gear had stopped after rising clock edges on earlier netlists. The tighter truncation error of ``trtol=1`` costs 1.75 times the iterations at tt and does not fit the CI time, so gear is the candidate, judged on every whole-macro deck at every corner.
 
 Replica term of the behavioural model
-   The model takes the replica delay as the replica load times its trip swing over the replica current, with the current taken with RWL0 at VDDA and FOOT0 at 0 V. At tt, 0.6 V this gives 4.87 ns, where the read-path deck takes 8.25 ns from RWL0 at VDDA/2 to the trip, and at ss, 0.6 V 17.07 ns against 25.86 ns (``signoff sim`` of the model bench at each corner, extracted array and bit cell, schematic periphery). The other three terms add up with the simulated replica time to within 0.3 ns of the whole-macro access time at both corners (34.58 against 34.54 ns at tt, 114.07 against 113.77 ns at ss), so the model's access error of 9.7% at tt and 7.5% at ss comes from the replica term alone. At ff the replica term gives 1.86 ns against 3.41 ns and the error is 8.8%, and at sf 7.72 ns against 12.29 ns with an error of 11.2%, where the four simulated terms fall 0.78 ns short of the whole macro's 47.72 ns. At fs it gives 3.13 ns against 5.66 ns, and the error is 7.1% (same runs). In the read, RWL0 is still rising after VDDA/2 and FOOT0 carries the row's conducting stacks, so the replica current is lower than in the block deck. This cause was not simulated apart. The model keeps the plain equation, without a correction factor.
+   The model first took the replica delay as the replica load times its trip swing over the replica current, with the current taken with RWL0 at VDDA and FOOT0 at 0 V. It came out 35 to 45% below the replica time of the read-path deck at every corner (4.87 against 8.25 ns at tt, 0.6 V, 17.07 against 25.86 ns at ss, 1.86 against 3.41 ns at ff, 7.72 against 12.29 ns at sf and 3.13 against 5.66 ns at fs; ``signoff sim`` of the model bench at each corner, extracted array and bit cell, schematic periphery), while the model's access error stayed between 7.1 and 11.2%.
+
+   The two causes were then simulated apart. With the current taken at the DC bias of a read, RWL0 at VDDA and FOOT0 at the lift that the row's 16 conducting cells and the replica's four stacks give through the foot driver (50.2 mV at tt), the term rose to 7.36 ns against 9.11 ns in the slowest read of the whole-macro run, still 19.2% low (``signoff sim signoff/kea_lowrail.toml model --corner tt -j 1`` on commit 19382de, model against the whole macro on the extracted array). In the same run RBLR fell at 40.0 mV/ns during the read of 0xFFFF, against 39.8 mV/ns from the DC current and the replica load, so the rest was time before the stacks conduct. RWL is still rising after VDDA/2, and in the first read after a write FOOT falls after RWL (next entry).
+
+   The model now adds a start term T_START from the decode deck, which reads row 0 after a write of row 15. It runs from RWL0 at VDDA/2 to the later of RWL0 at 90% of VDDA and FOOT0 falling through VDDA/2. The weak cell starts with the replica, so the model's sense margin keeps the discharge alone. The replica term then lies within 14% of the whole-macro run at every corner (entry on the model against the transistors).
+
+FOOT after RWL in the first read after a write (open)
+   In the first read after a write, FOOT of the read row falls after its RWL has passed VDDA/2, against the order of the architecture (FOOT down before RWL rises). In the whole-macro runs of the model bench the lag is 1.68 ns at tt, 4.80 ns at ss, 0.17 ns at ff and 4.73 ns at sf, while FOOT leads by 0.31 ns at fs and by 0.67 to 2.67 ns in every read after a read (runs of the next entry). No bit is read wrong, because the accessed stacks see FOOT at VDDA and draw nothing until it falls, but the replica starts late. The same row with the same data takes 1.55 ns longer to the trip than in a read after a read at tt (9.11 against 7.56 ns), 4.39 ns at ss and 4.66 ns at sf.
+
+   The registered WE falls slowly under its load of 16 write-driver gates, the timing block and 112.6 um of wire. In the decode deck at tt it reached VDDA/2 about 6.5 ns after the clock pin and still sat at about 0.14 V when R2 rose 11.3 ns after the pin. The pMOS of R1's NOR that WE drives is then weak, so R1 rises 1.5 ns after R2 (33.4 against 31.8 ns), where after a read it leads by 0.6 ns. These figures come from plain ngspice runs of the model's decode deck at tt with R1, R2 and WE saved, started once after a read and once after a write (schematic periphery, extracted bit cell). The timing block is unchanged. Qualifying R1 with WEB, as R2 is, or buffering the registered WE should restore the order, but neither was simulated. The model takes its decode deck after a write, so its start term covers the lag.
+
+Behavioural model against the transistors
+   The model's access time is the sum of four terms, each from its own block deck at the corner: the decode deck (clock pin to RWL0 and FOOT0 in a read of row 0 after a write of row 15), the replica deck (trip level from a DC sweep, loads as charge over swing, and the replica and cell currents at the DC bias of a read), the comparator deck (16 comparators fired by RBLR falling at the model's own rate) and the shifter deck (two level shifters driven by their latches). The replica term is the start term plus the replica load times its trip swing over the DC replica current. The transistor figures are the spans of the same events in the whole-macro access run, the slowest of its three reads for each term. Both come from ``signoff sim signoff/kea_lowrail.toml model --corner C -j 1`` on commit c8d285b, one run a corner at 0.6 V. The block decks simulate the schematic periphery with the extracted bit cell, and the whole-macro run the schematic periphery with the extracted array.
+
+   The table below gives each term as model / transistors.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Term, ns
+        - tt
+        - ss
+        - ff
+        - sf
+        - fs
+      * - decode (CLK pin to RWL at VDDA/2)
+        - 14.93 / 15.25
+        - 51.14 / 51.42
+        - 6.50 / 6.76
+        - 18.54 / 18.71
+        - 13.52 / 13.86
+      * - start (model only)
+        - 1.39
+        - 3.09
+        - 1.46
+        - 3.70
+        - 2.14
+      * - discharge (model only)
+        - 7.36
+        - 15.72
+        - 4.34
+        - 8.79
+        - 6.53
+      * - replica (RWL at VDDA/2 to the trip)
+        - 8.74 / 9.11
+        - 18.81 / 19.20
+        - 5.80 / 5.10
+        - 12.48 / 13.16
+        - 8.67 / 7.72
+      * - replica error, model_replica row
+        - 4.0%
+        - 2.0%
+        - 13.8%
+        - 5.1%
+        - 12.4%
+      * - sense (trip to the last latch output)
+        - 15.90 / 15.18
+        - 50.67 / 46.56
+        - 6.25 / 6.10
+        - 19.05 / 17.44
+        - 14.05 / 13.72
+      * - shift (latch output to pin)
+        - 1.94 / 2.00
+        - 6.65 / 6.75
+        - 1.19 / 1.19
+        - 2.41 / 2.44
+        - 2.05 / 2.05
+      * - access (CLK pin to Q)
+        - 41.52 / 39.49
+        - 127.27 / 115.77
+        - 19.74 / 18.64
+        - 52.49 / 47.24
+        - 38.30 / 36.59
+      * - access error, model_access row
+        - 5.1%
+        - 9.9%
+        - 5.9%
+        - 11.1%
+        - 4.7%
+      * - CPU time of the run
+        - 523 s
+        - 556 s
+        - 499 s
+        - 512 s
+        - 584 s
+
+   Every row holds its 15% at every corner. The replica term runs high at ff and fs, where RWL rather than FOOT sets the start and the stacks reach most of their current before RWL is at 90% of VDDA. It runs low at tt, ss and sf, where FOOT falls later in the whole macro than in the decode deck (4.80 against 3.09 ns after RWL at ss). The model's access time stays above the transistors' at every corner. The access figure of the whole-macro run counts only reads that follow a read, while the model's start is that of a read after a write, and at ss and sf the comparator deck's sense term also exceeds the whole macro's (50.67 against 46.56 ns at ss). The whole-macro access run takes 436 to 505 s of analysis of each run (459 s at tt). The model's nominal sense margin at 0.6 V, with the replica current at the lifted foot, is 2.90 at tt, 3.10 at ss, 2.70 at ff, 2.45 at sf and 3.34 at fs (same runs). The model_margin row with 30 samples was not rerun.
 
 Measure results hiding their nodes
    The first read-path deck named its measure results after the nodes they measured (``let sq0 = -1`` before ``meas tran sq0 when v(sq0)=...``). The vector then hid the node, every latch measure ran on a constant and failed with 'out of interval', and the bench stopped. The results now carry a ``t_`` prefix.
