@@ -140,18 +140,9 @@ test worst-3 {worst rejects a non-number and an unknown direction} -body {
     list [catch {kea::worst min {1 nan}}] [catch {kea::worst low {1 2}}] [catch {kea::worst min {}}]
 } -result {1 1 1}
 
-test wm-post-1 {write_margin.tcl prints the worse polarity, in both orders} -setup {
-    set d [file join [temporaryDirectory] wm_rev]
-    file mkdir $d
-    set f [open [file join $cases wm_ok run.log] r]
-    set text [string map {197.461 185.703 185.703 197.461} [read $f]]
-    close $f
-    set f [open [file join $d run.log] w]
-    puts -nonewline $f $text
-    close $f
-} -body {
-    list [post write_margin.tcl [file join $cases wm_ok]] [post write_margin.tcl $d]
-} -cleanup {file delete -force $d} -result {{0 {margin_mv = 185.703} {}} {0 {margin_mv = 185.703} {}}}
+test wm-post-1 {write_margin.tcl prints the worse polarity, in both orders} -body {
+    list [post write_margin.tcl [file join $cases wm_ok]] [post write_margin.tcl [file join $cases wm_swapped]]
+} -result {{0 {margin_mv = 185.703} {}} {0 {margin_mv = 185.703} {}}}
 
 test wm-post-2 {write_margin.tcl exits 1 without a figure when the start-up write failed} -body {
     lassign [post write_margin.tcl [file join $cases wm_badinit]] status out err
