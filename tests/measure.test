@@ -1,4 +1,6 @@
-# measure.test   tcltest cases of scripts/kea_measure.tcl and the bench post scripts
+# ----------------------------------------------------------------------------
+# measure.test   cases of the measurement procs and post scripts
+# ----------------------------------------------------------------------------
 package require tcltest 2
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
@@ -40,6 +42,8 @@ proc snm_of {dir} {
     kea::seevinck [kea::read_sweep [file join $dir snm_force_q.dat]] [kea::read_sweep [file join $dir snm_force_qb.dat]]
 }
 proc near {a b tol} {expr {abs($a - $b) <= $tol}}
+
+source [file join $here post.tcl]
 
 set ref_sym [ref_lobe 0.4 40.0 0.20 40.0 0.20 qlow]
 set ref_ql  [ref_lobe 0.4 40.0 0.20 25.0 0.15 qlow]
@@ -103,17 +107,18 @@ test snm-post-1 {snm.tcl prints snm_mv for a good folder} -body {
     near $mv [expr {1000 * min($ref_ql, $ref_qh)}] 0.5
 } -result 1
 
-test snm-post-2 {snm.tcl exits non-zero on a garbled sweep} -body {
-    catch {exec $tclsh [file join $root scripts snm.tcl] [file join $cases garbled]} msg opts
-    list [dict get $opts -code] [string match *CHILDSTATUS* [dict get $opts -errorcode]]
-} -result {1 1}
+test snm-post-2 {snm.tcl exits 1 without a figure on a garbled sweep} -body {
+    lassign [post snm.tcl [file join $cases garbled]] status out err
+    list $status [regexp -line {^\w+ = } $out] [expr {$err ne ""}]
+} -result {1 0 1}
 
-test snm-post-3 {snm.tcl exits non-zero on a missing sweep, from SIGNOFF_DIR} -body {
+test snm-post-3 {snm.tcl exits 1 without a figure on a missing sweep, from SIGNOFF_DIR} -body {
     set env(SIGNOFF_DIR) [file join $cases missing]
-    catch {exec $tclsh [file join $root scripts snm.tcl]} msg opts
+    set result [post snm.tcl]
     unset env(SIGNOFF_DIR)
-    list [dict get $opts -code] [string match *CHILDSTATUS* [dict get $opts -errorcode]]
-} -result {1 1}
+    lassign $result status out err
+    list $status [regexp -line {^\w+ = } $out] [expr {$err ne ""}]
+} -result {1 0 1}
 
 # ---------------------------------------------------------------------------
 test worst-1 {worst min of unequal values, both orders} -body {
@@ -124,24 +129,56 @@ test worst-2 {worst max of unequal values, both orders} -body {
     list [kea::worst max {4e-15 6e-16}] [kea::worst max {6e-16 4e-15}]
 } -result {4e-15 4e-15}
 
+test worst-4 {sixteen values, the worst at bit 7, forward and reversed} -body {
+    set leaks [lmap bit {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {$bit == 7 ? 9e-15 : (1 + $bit) * 1e-16}}]
+    set margins [lmap bit {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {$bit == 7 ? 12.5 : 100.0 - $bit}}]
+    list [kea::worst max $leaks] [kea::worst max [lreverse $leaks]] \
+        [kea::worst min $margins] [kea::worst min [lreverse $margins]]
+} -result {9e-15 9e-15 12.5 12.5}
+
 test worst-3 {worst rejects a non-number and an unknown direction} -body {
     list [catch {kea::worst min {1 nan}}] [catch {kea::worst low {1 2}}] [catch {kea::worst min {}}]
 } -result {1 1 1}
 
-test wm-post-1 {write_margin.tcl prints the worse polarity, in both orders} -setup {
-    set d [file join [temporaryDirectory] wm_rev]
-    file mkdir $d
-    set f [open [file join $d run.log] w]
-    puts $f "wm_w0_mv = 185.703\nwm_w1_mv = 197.461\ninit_w0_ok = 1\ninit_w1_ok = 1"
-    close $f
-} -body {
-    list [exec $tclsh [file join $root scripts write_margin.tcl] [file join $cases wm_ok]] \
-        [exec $tclsh [file join $root scripts write_margin.tcl] $d]
-} -cleanup {file delete -force $d} -result {{margin_mv = 185.703} {margin_mv = 185.703}}
+test wm-post-1 {write_margin.tcl prints the worse polarity, in both orders} -body {
+    list [post write_margin.tcl [file join $cases wm_ok]] [post write_margin.tcl [file join $cases wm_swapped]]
+} -result {{0 {margin_mv = 185.703} {}} {0 {margin_mv = 185.703} {}}}
 
-test wm-post-2 {write_margin.tcl fails when the start-up write failed} -body {
-    catch {exec $tclsh [file join $root scripts write_margin.tcl] [file join $cases wm_badinit]}
-} -result 1
+test wm-post-2 {write_margin.tcl exits 1 without a figure when the start-up write failed} -body {
+    lassign [post write_margin.tcl [file join $cases wm_badinit]] status out err
+    list $status [regexp -line {^\w+ = } $out] [string match {*start-up write*} $err]
+} -result {1 0 1}
+
+test wm-ends-1 {a cell that flips with both bitlines at VDDA fails, though the search returned 598 mV} -body {
+    lassign [post write_margin.tcl [file join $cases wm_allflip]] status out err
+    list $status $out [string match {*flipped with both bitlines at VDDA (w1)*} $err]
+} -result {1 {} 1}
+
+test wm-ends-2 {a cell that does not flip at the bottom of the search fails} -body {
+    lassign [post write_margin.tcl [file join $cases wm_noflip]] status out err
+    list $status $out [string match {*did not flip at the bottom*} $err]
+} -result {1 {} 1}
+
+test wm-ends-3 {a result one step below the top or one step above the bottom fails} -body {
+    lassign [post write_margin.tcl [file join $cases wm_top]] status_top out_top err_top
+    lassign [post write_margin.tcl [file join $cases wm_bottom]] status_bottom out_bottom err_bottom
+    list $status_top $out_top [string match {*w0 margin 598.242 mV lies within one step*} $err_top] \
+        $status_bottom $out_bottom [string match {*w1 margin -298.242 mV lies within one step*} $err_bottom]
+} -result {1 {} 1 1 {} 1}
+
+# The search spans -300 to 600 mV in 512 steps of 1.758 mV. The case sits two
+# steps inside each end, w0 below the top and w1 above the bottom.
+test wm-ends-4 {two steps from either end is a margin: known answer bottom plus two steps} -body {
+    set answer [format "margin_mv = %.3f" [expr {-300.0 + 2 * 900.0 / 512}]]
+    list [post write_margin.tcl [file join $cases wm_inside]] $answer
+} -result {{0 {margin_mv = -296.484} {}} {margin_mv = -296.484}}
+
+test wm-ends-5 {a log without an end check, or no log, fails} -body {
+    lassign [post write_margin.tcl [file join $cases wm_short]] status_short out_short err_short
+    lassign [post write_margin.tcl [file join $cases missing]] status_missing out_missing err_missing
+    list $status_short $out_short [string match {*no keeps_at_vdda_w1*} $err_short] \
+        $status_missing $out_missing [string match {*missing*} $err_missing]
+} -result {1 {} 1 1 {} 1}
 
 # ---------------------------------------------------------------------------
 test db-1 {a ratio of 50 is 33.98 dB} -body {
@@ -156,12 +193,13 @@ test db-3 {a zero or non-numeric current fails} -body {
     list [catch {kea::ratio_db 1e-6 0}] [catch {kea::ratio_db 1e-6 nan}]
 } -result {1 1}
 
-test rr-post-1 {read_ratio.tcl picks the larger signed femtoampere leak} -body {
-    exec $tclsh [file join $root scripts read_ratio.tcl] [file join $cases rr_fa]
-} -result "i_read_ua = 0.02\ni_leak_pa = 0.004\nratio_db = 133.9794"
+test rr-post-1 {read_ratio.tcl picks the larger femtoampere leak, in both orders} -body {
+    list [post read_ratio.tcl [file join $cases rr_fa]] [post read_ratio.tcl [file join $cases rr_fa_swapped]]
+} -result [lrepeat 2 [list 0 "i_read_ua = 0.02\ni_leak_pa = 0.004\nratio_db = 133.9794" {}]]
 
-test rr-post-2 {read_ratio.tcl fails when a cell lost its data} -body {
-    catch {exec $tclsh [file join $root scripts read_ratio.tcl] [file join $cases rr_lost]}
-} -result 1
+test rr-post-2 {read_ratio.tcl exits 1 without a figure when a cell lost its data} -body {
+    lassign [post read_ratio.tcl [file join $cases rr_lost]] status out err
+    list $status [regexp -line {^\w+ = } $out] [string match {*lost its data*} $err]
+} -result {1 0 1}
 
 cleanupTests
