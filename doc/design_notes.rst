@@ -676,6 +676,8 @@ Test-mode bench stopped in the second element (open)
 
    With the clock stopped after the last write of up(w0), the macro's WE register keeps that write's 1 through the pause, so the write drivers hold both bitlines while WWL is low. This follows from the register timing and was not probed in the runs.
 
+   On the netlist with the estimated wire loads and the clock-gated write drivers (commit 48b9e16), with the tester stopping the clock after the uncompared read, both runs stopped again, at 38.500 us at ss and at ff, the rising clock edge 22 in up(r0,w1) (``signoff sim ... testmode --corner ss|ff --at vdd=0.6 -j 1``, extracted array). The ss run took 3,636 s of analysis for 11,100 timepoints and the ff run 2,699 s for 9,118, with ten other simulations sharing the 8 cores, so both would have passed the bench's 90-minute wall limit. The ``signoff`` processes were therefore stopped first and ngspice finished the same decks alone, and the reads were taken from their tables with a short script outside the project. Up to the stops VDDA reached 0.400 V in the pause, the first read after it (edge 20) returned 0x0000 at both corners, and FAIL stayed low. After the stopped transient, ngspice's batch mode ran the netlist's transient a second time with the co-simulation already spent (the controller's inputs and outputs unconnected), which took 5,256 s at ff and gave nothing. The stand-in deck ``testmode_tight`` (``make testmode_tight``, ``chgtol=1e-15`` at reltol 1e-4) is built from the same deck and was not run yet, since its two runs do not fit beside the sign-off run.
+
 Model records over the supply
    The long records of the behavioural model (``make model_records``, here run as ``tclsh scripts/model_records.tcl tt ss`` on commit 2fc4be3) take the block parameters at each corner and supply from the model's read-path deck (schematic blocks with the extracted array), then run the whole March C- with both retention pauses at 0.3 V on the model at clock periods of 1 and 2 us. The table is in ``doc/model_records.rst``, written by the script. At tt every supply from 0.45 to 0.8 V passed at both periods (model access 316.7 ns at 0.45 V, 31.1 ns at 0.6 V, model sense margin 1.99 to 3.62). At ss every supply from 0.55 to 0.8 V passed (213.4 ns at 0.55 V, 88.9 ns at 0.6 V), but at 0.45 V the replica bitline never reached the trip level of the sense enable within the deck's 1.5 us, and at 0.5 V the slowest Q did not cross within it, so the model has no parameters there and the record shows those points as failed. The ff, sf and fs corners were not run.
 
