@@ -886,6 +886,42 @@ Stand-in pattern runs with the tight charge tolerance
 
    The tight charge tolerance costs about 2.5 times the timepoints of a sign-off pattern run (11,000 to 13,000), so it does not fit the CI bound, and the three runs that stop in sign-off stay pending.
 
+   On the netlist with the estimated wire loads and the clock-gated write drivers, ``make pattern_standin`` was run again on commit 48b9e16, with up to ten other simulations on the 8 cores. Each run's ``signoff`` process was stopped before the bench's wall limit and ngspice finished the deck alone, and the figures were taken with ``scripts/read_check.tcl`` on each run's table. Every run reached 64.25 us with no bit wrong. The analysis times are wall times on the loaded machine, not costs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Errors
+        - Smallest sense margin (mV)
+        - Shortest write window (ns)
+        - Analysis (s)
+        - Timepoints
+      * - ss, 0.6 V
+        - 0
+        - 153.21
+        - 476.48
+        - 8,611
+        - 36,047
+      * - ss, 0.8 V
+        - 0
+        - 155.12
+        - 496.38
+        - 8,491
+        - 36,685
+      * - sf, 0.6 V
+        - 0
+        - 152.47
+        - 492.44
+        - 8,203
+        - 34,573
+      * - sf, 0.8 V
+        - 0
+        - 155.97
+        - 498.02
+        - 8,137
+        - 35,403
+
 Reset devices on the comparator's regenerative sources (not kept)
    The third remedy aimed at the node that the sf, 0.6 V stop named first. A minimum pMOS (0.15/0.13 um) from each regenerative source of ``kea_sense`` (SR and SV) to VDDA, gated by SAE, held both nodes at VDDA between reads, where before they were reached only through a regenerative nMOS passing a high level. Everything else was the netlist of the sign-off run of commit aab03ad (extracted array, schematic periphery). The runs were ``signoff sim`` of each bench at the corners below, side by side on the 8 cores, on an unmerged branch.
 
