@@ -1147,3 +1147,6 @@ WLEN behind the last row select
         - 1.332
 
    WLEN follows the last row select at every corner and supply, by least at ff, 0.8 V. There, five mismatch samples (``--samples 5`` at ff, 0.8 V, the same commit) gave a lead of 0.184 to 0.282 ns with a sigma of 0.045 ns, and the enables followed by 0.748 to 0.886 ns. The project row decode_lead holds the lead above 0 at every corner at both supplies, without mismatch.
+
+Solver settings compared at tt, 0.6 V (open)
+   The tt, 0.6 V pattern was to be run three times on the landing netlist, trapezoidal and gear at reltol 1e-3 (both with ``chgtol=1e-15``) beside the sign-off setting, and the reads compared. The two runs at reltol 1e-3 (``signoff sim ... pattern --corner tt --at vdd=0.6 -j 1`` with the options line changed in a scratch copy of commit 48b9e16) shared the 8 cores with nine other simulations and were stopped by the bench's 60-minute wall limit after 1,941 s (trapezoidal) and 1,960 s (gear) of CPU, so they gave no reads and no comparison exists yet.
