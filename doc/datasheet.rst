@@ -169,3 +169,10 @@ Three whole-macro pattern runs of the sign-off run stop with 'timestep too small
 The model's long records were run outside the sign-off run (``make model_records`` at tt and ss on commit 2fc4be3). The table below, written by ``scripts/model_records.tcl``, gives the model's access time and sense margin at each supply and whether the whole March C- with both retention pauses passed at clock periods of 1 and 2 us.
 
 .. include:: model_records.rst
+
+6. Simulating the SPICE view
+----------------------------
+
+The SPICE view is the core netlist (``cells/kea_core.spice`` with its leaf cells) and the array (``cells/kea_array.spice``, or the extraction of the drawn array). The project's whole-macro runs use trapezoidal integration at reltol 1e-4 with the KLU solver, a 100 ns maximum step and ``.ic`` on every cell's storage nodes and every output latch. With that setting alone, some runs stop with 'timestep too small' when one Newton attempt diverges on a node held by leakage alone, and the instant moves with any change of netlist or sequence. The pattern at ss and sf and the test-mode bench at ss and ff stopped in this way (design notes).
+
+Adding a charge tolerance of 1e-15 C (``.option chgtol=1e-15``) to that setting carried every whole-macro run made with it to its end: the stand-in pattern at ss and sf, 0.6 and 0.8 V, on two netlists (commits 82eae61 and 48b9e16), and the access, model_access, disturb, standby and standby_write benches of every sign-off run. It costs about 2.4 times the timepoints. On commit 48b9e16 the stand-in pattern at ss, 0.6 V took 36,047 timepoints, against 15,234 for the sign-off pattern at tt, 0.6 V, and on commit 82eae61 the four stand-in runs took 3,525 to 3,752 s of analysis each on one core. This setting is recommended for any whole-macro simulation. Note that in ngspice's batch mode a transient that stops is run a second time from the deck's ``.tran`` line after the control section ends, which cost the test-mode bench 5,256 s at ff.
