@@ -685,7 +685,7 @@ Whole-macro runs of the sign-off run of commit 06273ee (open)
    The clean-clone sign-off run of commit 06273ee (tri-state write driver, unique without the tight charge tolerance) took 7,976 s on 8 cores, which other simulations shared for much of the time, so the analysis times below are higher than on an idle machine. Every whole-macro run reached its end except three patterns, each stopped with 'timestep too small' and the trouble node named as vref. The ss, 0.6 V stop moved from 49.579 us to 24.579 us with the new write driver, ss, 0.8 V from 34.000 us to 51.513 us, and sf, 0.6 V, which had run through, now stopped at 49.535 us, all during reads. The stretch pattern at tt, 0.5 V ran to its end for the first time. The whole 64-cycle patterns took 2,204 to 3,264 s of analysis under that load and unique 1,313 s. The run of commit aab03ad below, on the same netlist and on an otherwise idle machine, ended every run at the same instant with the same timepoints, and its table gives the costs.
 
 Whole-macro runs of the sign-off run of commit aab03ad (open)
-   The clean-clone sign-off run of commit aab03ad, on the same netlist as that of commit 06273ee, took 5,367 s (89.5 minutes) on 8 cores, with only a 4-minute diagnosis run beside it at its start: the macro's rows 4,432 s, its three planted faults 840 s. It printed the same figures as the run of commit 06273ee, and the same three patterns stopped at the same instants (ss at 24.579 and 51.513 us, sf, 0.6 V at 49.535 us). The analysis time of every whole-macro run stayed within 75% of its bench's time-out; the longest, the stretch pattern at 0.5 V, took 1,911 s against 60 minutes, and the model bench's whole-macro access runs, which the table below does not list, took 252 to 340 s at the five corners (tt 306 s) against 40 minutes. A whole 64-cycle pattern took 1,533 to 1,805 s, against the 900 s of the plan. The table was written by ``scripts/run_costs.py`` from the run's folders. The standby runs have a fixed length and print no end time.
+   The clean-clone sign-off run of commit aab03ad, on the same netlist as that of commit 06273ee, took 5,367 s (89.5 minutes) on 8 cores, with only a 4-minute diagnosis run beside it at its start: the macro's rows 4,432 s, its three planted faults 840 s. It printed the same figures as the run of commit 06273ee, and the same three patterns stopped at the same instants (ss at 24.579 and 51.513 us, sf, 0.6 V at 49.535 us). The analysis time of every whole-macro run stayed within 75% of its bench's time-out; the longest, the stretch pattern at 0.5 V, took 1,911 s against 60 minutes, and the model bench's whole-macro access runs, which the table below does not list, took 252 to 340 s at the five corners (tt 306 s) against 40 minutes. A whole 64-cycle pattern took 1,533 to 1,805 s, against the 900 s of the plan. The table was written from the run's folders by the run-cost script, since rewritten in Tcl as ``scripts/run_costs.tcl``. The standby runs have a fixed length and print no end time.
 
    .. list-table::
       :header-rows: 1
