@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. The first netlists were then read and simulated at five corners, and a second reading of the plan worked further cases through it. The table below keeps each finding with its fix and the run that covers it. A run marked open has not been made yet, and the part that will bring it is named.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. The first netlists were then read and simulated at five corners, and a second reading of the plan worked further cases through it. The table below keeps each finding with its fix and the run that covers it. A finding marked open is not closed: its run was made and missed, stopped or gave no figure, and the row or item stands in ``signoff/pending`` with the last figure or error.
 
 .. list-table::
    :header-rows: 1
