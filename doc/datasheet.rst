@@ -170,9 +170,31 @@ The model's long records were run outside the sign-off run (``make model_records
 
 .. include:: model_records.rst
 
+The curves below were made by ``make plots`` and the layout pictures by ``scripts/layout_png.py``, on commit 2cde1e3, whose netlist and layout are those of the sign-off run.
+
+.. figure:: kea_hold_butterfly.png
+
+   Hold butterfly of the extracted bit cell at tt, 27 C, VDDA 0.4 V (hold_snm bench).
+
+.. figure:: kea_read_waveforms.png
+
+   Read of one column beside the replica column at ss, 0 C, VDDA 0.6 V (sense_margin deck, schematic column with extracted cells, run again with the replica bitline saved).
+
+.. figure:: kea_access_vdda.png
+
+   Access time from the clock edge at ss, 0 C, from the behavioural model and from the whole-macro run on the extracted array (model bench at 0.6, 0.7 and 0.8 V).
+
+.. figure:: kea_bitcell.png
+
+   Drawn bit cell, 7.04 x 2.70 um.
+
+.. figure:: kea_array.png
+
+   Drawn 16 x 16 array.
+
 6. Simulating the SPICE view
 ----------------------------
 
 The SPICE view is the core netlist (``cells/kea_core.spice`` with its leaf cells) and the array (``cells/kea_array.spice``, or the extraction of the drawn array). The project's whole-macro runs use trapezoidal integration at reltol 1e-4 with the KLU solver, a 100 ns maximum step and ``.ic`` on every cell's storage nodes and every output latch. With that setting alone, some runs stop with 'timestep too small' when one Newton attempt diverges on a node held by leakage alone, and the instant moves with any change of netlist or sequence. The pattern at ss and sf and the test-mode bench at ss and ff stopped in this way (design notes).
 
-Adding a charge tolerance of 1e-15 C (``.option chgtol=1e-15``) to that setting carried every whole-macro run made with it to its end: the stand-in pattern at ss and sf, 0.6 and 0.8 V, on two netlists (commits 82eae61 and 48b9e16), and the access, model_access, disturb, standby and standby_write benches of every sign-off run. It costs about 2.4 times the timepoints. On commit 48b9e16 the stand-in pattern at ss, 0.6 V took 36,047 timepoints, against 15,234 for the sign-off pattern at tt, 0.6 V, and on commit 82eae61 the four stand-in runs took 3,525 to 3,752 s of analysis each on one core. This setting is recommended for any whole-macro simulation. Note that in ngspice's batch mode a transient that stops is run a second time from the deck's ``.tran`` line after the control section ends, which cost the test-mode bench 5,256 s at ff.
+Adding a charge tolerance of 1e-15 C (``.option chgtol=1e-15``) to that setting carried every whole-macro run made with it to its end: the stand-in pattern at ss and sf, 0.6 and 0.8 V, on two netlists (commits 82eae61 and 48b9e16), and the access, model_access, disturb, standby and standby_write benches of every sign-off run. It costs about 2.4 times the timepoints. On commit 48b9e16 the stand-in pattern at ss, 0.6 V took 36,047 timepoints, against 15,234 for the sign-off pattern at tt, 0.6 V, and on commit 82eae61 the four stand-in runs took 3,525 to 3,752 s of analysis each on one core. This setting is recommended for any whole-macro simulation. After the test-mode deck's transient stopped, ngspice's batch mode ran it a second time from the deck's ``.tran`` line once the control section had ended, which cost 5,256 s at ff and gave nothing. That deck carries a ``.meas`` line outside its control section, and the pattern decks, which carry none, were not run twice after a stop.

@@ -1150,3 +1150,61 @@ WLEN behind the last row select
 
 Solver settings compared at tt, 0.6 V (open)
    The tt, 0.6 V pattern was to be run three times on the landing netlist, trapezoidal and gear at reltol 1e-3 (both with ``chgtol=1e-15``) beside the sign-off setting, and the reads compared. The two runs at reltol 1e-3 (``signoff sim ... pattern --corner tt --at vdd=0.6 -j 1`` with the options line changed in a scratch copy of commit 48b9e16) shared the 8 cores with nine other simulations and were stopped by the bench's 60-minute wall limit after 1,941 s (trapezoidal) and 1,960 s (gear) of CPU, so they gave no reads and no comparison exists yet.
+
+Pattern runs on the netlist with wire loads (open)
+   The clean-clone sign-off run of commit b877176 (extracted array, estimated wire loads, clock-gated write drivers, trapezoidal at reltol 1e-4) gave the pattern runs below. Four reached 64.25 us with no bit wrong. At ss, 0.6 V the run stopped at 49.598 us and at fs, 0.6 V at 3.5155 us, both with 'timestep too small' naming VREF, and the runs at ss, 0.8 V and at sf, 0.6 and 0.8 V were still running at the bench's 60-minute wall limit and gave nothing. The runs that ended took 3,244 to 3,556 s of analysis for 14,454 to 15,635 timepoints, so a pattern run now fills almost all of its bench's limit on a loaded machine, against the 75% that a whole-macro run may use.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - End
+        - Errors
+        - Smallest sense margin (mV)
+        - Shortest write window (ns)
+        - Analysis (s)
+        - Timepoints
+      * - tt, 0.6 V
+        - 64.25 us
+        - 0
+        - 151.59
+        - 492.70
+        - 3,556
+        - 15,234
+      * - tt, 0.8 V
+        - 64.25 us
+        - 0
+        - 153.64
+        - 497.77
+        - 3,506
+        - 15,635
+      * - ff, 0.6 V
+        - 64.25 us
+        - 0
+        - 152.98
+        - 496.87
+        - 3,244
+        - 14,454
+      * - ff, 0.8 V
+        - 64.25 us
+        - 0
+        - 156.34
+        - 498.66
+        - 3,455
+        - 15,195
+      * - ss, 0.6 V
+        - stopped at 49.598 us
+        - no value
+        - no value
+        - no value
+        - 3,085
+        - 11,982
+      * - fs, 0.6 V
+        - stopped at 3.5155 us
+        - no value
+        - no value
+        - no value
+        - 304
+        - 686
+
+   The same ss, 0.6 V deck run by plain ngspice with a PSP build that prints diverging terminals (diagnosis only, rebuilt from the kit's Verilog-A on this machine) did not stop. It reached 64.25 us with no bit wrong (smallest sense margin 153.18 mV, shortest write window 474.56 ns, 16,466 timepoints), so the rebuilt model does not reproduce the sign-off build's arithmetic exactly, and the diverging devices of these stops were not found.

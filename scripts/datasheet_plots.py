@@ -99,8 +99,8 @@ def read_waveforms(keep):
         deck = file.read()
 
     deck, saved = re.subn(r"(?m)^save (.*)$", r"save \1 v(rblr)\nset wr_singlescale\nset wr_vecnames", deck, count=1)
-    deck, timed = re.subn(r"(?m)^tran 0\.5n 300n$",
-                          "tran 0.5n 300n\n"
+    deck, timed = re.subn(r"(?m)^\s*tran 0\.5n 300n( 0 5n)?$",
+                          "tran 0.5n 300n 0 5n\n"
                           "if $dval eq 1\n"
                           "wrdata read_one.dat v(rwl0) v(rbl) v(rblr) v(sae) v(vref)\n"
                           "else\n"
