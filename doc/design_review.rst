@@ -40,7 +40,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - CPU time of the 64-cycle pattern
      - serious
      - Short periphery, KLU solver, 20 ns maximum step, long runs first in the limits file
-     - analysis time of each pattern run, printed in its log; on the extracted array 1,776 to 2,169 s a run, over the 15-minute budget, and the whole sign-off run took 90 minutes (open, ``cpu_budget`` in ``signoff/pending``)
+     - analysis time of each pattern run, printed in its log; in the sign-off run of commit b877176, on the netlist with estimated wire loads, the pattern runs that ended took 3,244 to 3,556 s against the bench's 60-minute limit and three were still running at it (open, ``cpu_budget`` in ``signoff/pending``)
    * - R7
      - A weakened read path moved model and transistors alike
      - serious
@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Whole-macro pattern stopped with 'timestep too small' a few nanoseconds after a falling clock edge, at every corner under reltol 1e-3 and at sf under 1e-4
      - serious
      - Clock distribution and registers mended at the cause (see the design notes)
-     - pattern at every corner; ``read_check.tcl`` fails a run whose table ends before its stop time and prints the end time; on the extracted array 8 of the 10 pattern runs and every other whole-macro run reached their end, and ss and sf at 0.6 V still stop (open, see the design notes)
+     - pattern at every corner; ``read_check.tcl`` fails a run whose table ends before its stop time and prints the end time; in the sign-off run of commit b877176 the pattern stopped at ss, 0.6 V (49.598 us) and fs, 0.6 V (3.5155 us), and the stand-in runs at ss and sf reached their end (open, see the design notes)
    * - R14
      - StrongARM input pair kicked RBL and VREF by 0.11 to 0.17 V when SAE rose, on a 0.15 V margin
      - serious
@@ -156,7 +156,7 @@ A clean-clone sign-off run of the drawn and extracted array at every corner was 
      - The pattern stopped at ss, 0.6 V (8.00524 us) and sf, 0.6 V (52.53 us) with a NaN solution, after one Newton attempt diverged on weakly held nodes and every retry inherited it
      - serious
      - Remedies are judged on every whole-macro deck at every corner; a run still stopped after three recorded remedies stays pending with a stand-in outside CI
-     - every whole-macro run of CI; project row address_flips at ss; remedy table in the design notes; stand-in runs of ``make pattern_standin`` at ss and sf, 0.6 and 0.8 V, all to their end with no bit wrong; three remedies judged (keeper order, gear, a reset pMOS on the comparator's regenerative sources), none carrying every deck, so the pattern and write-window rows stand as ``tool:`` rows with the stand-in recorded (open)
+     - every whole-macro run of CI; project row address_flips at ss; remedy table in the design notes; stand-in runs of ``make pattern_standin`` at ss and sf, 0.6 and 0.8 V, all to their end with no bit wrong on the netlists of commits 82eae61 and 48b9e16; three remedies judged (keeper order, gear, a reset pMOS on the comparator's regenerative sources), none carrying every deck; the idle-node holds of the write driver moved the stops but did not end them, so the pattern and write-window rows stand as ``tool:`` rows with the stand-in recorded (open)
    * - R23
      - sense_timing missed at ss and sf because one cell's log-normal read current spreads the ratio upward
      - serious
