@@ -166,7 +166,7 @@ In that run the pattern stopped with 'timestep too small' at ss, 0.6 V and fs, 0
      - 155.97
      - 498.02
 
-The model's long records were run outside the sign-off run (``make model_records`` at tt and ss on commit 2fc4be3). The table below, written by ``scripts/model_records.tcl``, gives the model's access time and sense margin at each supply and whether the whole March C- with both retention pauses passed at clock periods of 1 and 2 us.
+The model's long records were run outside the sign-off run (``make model_records`` at tt and ss on commit 2fc4be3), before the model's start term was added, and they were not run at ff, sf or fs. The table below, written by ``scripts/model_records.tcl``, gives the model's access time and sense margin at each supply and whether the whole March C- with both retention pauses passed at clock periods of 1 and 2 us.
 
 .. include:: model_records.rst
 
