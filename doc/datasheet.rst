@@ -170,7 +170,7 @@ The model's long records were run outside the sign-off run (``make model_records
 
 .. include:: model_records.rst
 
-The curves below were made by ``make plots`` and the layout pictures by ``scripts/layout_png.py``, on commit 2cde1e3, whose netlist and layout are those of the sign-off run.
+The hold butterfly and the read waveforms were made by ``make plots`` and the layout pictures by ``scripts/layout_png.py`` on commit 2cde1e3, whose netlist and layout are those of the sign-off run. The access-time curve was made by ``make plots`` on commit 025ef38, before the read stack, the write driver, the wire loads and the model's start term changed, and was not made again.
 
 .. figure:: kea_hold_butterfly.png
 

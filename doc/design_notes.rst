@@ -1208,3 +1208,6 @@ Pattern runs on the netlist with wire loads (open)
         - 686
 
    The same ss, 0.6 V deck run by plain ngspice with a PSP build that prints diverging terminals (diagnosis only, rebuilt from the kit's Verilog-A on this machine) did not stop. It reached 64.25 us with no bit wrong (smallest sense margin 153.18 mV, shortest write window 474.56 ns, 16,466 timepoints), so the rebuilt model does not reproduce the sign-off build's arithmetic exactly, and the diverging devices of these stops were not found.
+
+Plot script behind the sense-margin deck
+   The read-waveform plot edits the sense-margin deck to write each read's curves, and it looked for a ``tran 0.5n 300n`` line at the start of a line. Once the deck gained its 5 ns step ceiling and its indented control section, ``make plots`` stopped with "the sense margin deck no longer has its save and tran lines". The script now accepts the indented line with the ceiling and keeps the ceiling in the edited deck.
