@@ -147,6 +147,20 @@ proc kea::model::read_row {table start finish} {
     return $found
 }
 
+# The clock-high window of the read at a rising edge, its row's RWL through
+# VDDA/2 and the first trip of RBLR after it. Returns
+# {start finish wordline tripped}.
+proc kea::model::read_window {table rises falls trips edge} {
+    if {$edge >= [llength $rises]} { error "no clock edge $edge" }
+    set start [lindex $rises $edge]
+    set finish [kea::first_after $falls $start]
+    if {$finish eq ""} { error "the read at edge $edge has no falling clock edge" }
+    set row [kea::model::read_row $table $start $finish]
+    if {![llength $row]} { error "no RWL rose in the read at edge $edge" }
+    set wordline [lindex $row 1]
+    return [list $start $finish $wordline [kea::first_after $trips $wordline]]
+}
+
 # For each read of the expectation, from its row's RWL rising through VDDA/2
 # to RBLR falling through the trip level, and to SAE rising through VDDA/2.
 # Returns a list of {edge replica_ns enable_ns}.
@@ -166,14 +180,7 @@ proc kea::model::replica_times {table expect trip} {
     set result {}
     foreach read [dict get $expect reads] {
         set edge [lindex $read 0]
-        if {$edge >= [llength $rises]} { error "no clock edge $edge" }
-        set start [lindex $rises $edge]
-        set finish [kea::first_after $falls $start]
-        if {$finish eq ""} { error "the read at edge $edge has no falling clock edge" }
-        set row [kea::model::read_row $table $start $finish]
-        if {![llength $row]} { error "no RWL rose in the read at edge $edge" }
-        set wordline [lindex $row 1]
-        set tripped [kea::first_after $trips $wordline]
+        lassign [kea::model::read_window $table $rises $falls $trips $edge] start finish wordline tripped
         set enabled [kea::first_after $enables $wordline]
         if {$tripped eq "" || $tripped > $finish} { error "RBLR did not reach the trip level in the read at edge $edge" }
         if {$enabled eq "" || $enabled > $finish} { error "no sense enable in the read at edge $edge" }
@@ -239,14 +246,7 @@ proc kea::model::term_times {table expect trip} {
     set result {}
     foreach read [dict get $expect reads] {
         set edge [lindex $read 0]
-        if {$edge >= [llength $rises]} { error "no clock edge $edge" }
-        set start [lindex $rises $edge]
-        set finish [kea::first_after $falls $start]
-        if {$finish eq ""} { error "the read at edge $edge has no falling clock edge" }
-        set row [kea::model::read_row $table $start $finish]
-        if {![llength $row]} { error "no RWL rose in the read at edge $edge" }
-        set wordline [lindex $row 1]
-        set tripped [kea::first_after $trips $wordline]
+        lassign [kea::model::read_window $table $rises $falls $trips $edge] start finish wordline tripped
         if {$tripped eq "" || $tripped > $finish} { error "RBLR did not reach the trip level in the read at edge $edge" }
         set last ""
         set shift ""
