@@ -149,7 +149,7 @@ proc kea::model::read_row {table start finish} {
 
 # The clock-high window of the read at a rising edge, its row's RWL through
 # VDDA/2 and the first trip of RBLR after it. Returns
-# {start finish wordline tripped}.
+# {start finish rwl_name wordline tripped}.
 proc kea::model::read_window {table rises falls trips edge} {
     if {$edge >= [llength $rises]} { error "no clock edge $edge" }
     set start [lindex $rises $edge]
@@ -157,8 +157,8 @@ proc kea::model::read_window {table rises falls trips edge} {
     if {$finish eq ""} { error "the read at edge $edge has no falling clock edge" }
     set row [kea::model::read_row $table $start $finish]
     if {![llength $row]} { error "no RWL rose in the read at edge $edge" }
-    set wordline [lindex $row 1]
-    return [list $start $finish $wordline [kea::first_after $trips $wordline]]
+    lassign $row name wordline
+    return [list $start $finish $name $wordline [kea::first_after $trips $wordline]]
 }
 
 # For each read of the expectation, from its row's RWL rising through VDDA/2
@@ -180,7 +180,7 @@ proc kea::model::replica_times {table expect trip} {
     set result {}
     foreach read [dict get $expect reads] {
         set edge [lindex $read 0]
-        lassign [kea::model::read_window $table $rises $falls $trips $edge] start finish wordline tripped
+        lassign [kea::model::read_window $table $rises $falls $trips $edge] start finish row wordline tripped
         set enabled [kea::first_after $enables $wordline]
         if {$tripped eq "" || $tripped > $finish} { error "RBLR did not reach the trip level in the read at edge $edge" }
         if {$enabled eq "" || $enabled > $finish} { error "no sense enable in the read at edge $edge" }
@@ -202,13 +202,7 @@ proc kea::model::foot_lags {table expect} {
     set result {}
     foreach read [dict get $expect reads] {
         set edge [lindex $read 0]
-        if {$edge >= [llength $rises]} { error "no clock edge $edge" }
-        set start [lindex $rises $edge]
-        set finish [kea::first_after $falls $start]
-        if {$finish eq ""} { error "the read at edge $edge has no falling clock edge" }
-        set row [kea::model::read_row $table $start $finish]
-        if {![llength $row]} { error "no RWL rose in the read at edge $edge" }
-        lassign $row name wordline
+        lassign [kea::model::read_window $table $rises $falls {} $edge] start finish name wordline
         set foot [string map {rwl foot} $name]
         set down [kea::first_after [kea::crossings $times [kea::column $table $foot] [expr {$vdda / 2}] fall] $start]
         if {$down eq "" || $down > $finish} { error "$foot did not fall in the read at edge $edge" }
@@ -246,7 +240,7 @@ proc kea::model::term_times {table expect trip} {
     set result {}
     foreach read [dict get $expect reads] {
         set edge [lindex $read 0]
-        lassign [kea::model::read_window $table $rises $falls $trips $edge] start finish wordline tripped
+        lassign [kea::model::read_window $table $rises $falls $trips $edge] start finish row wordline tripped
         if {$tripped eq "" || $tripped > $finish} { error "RBLR did not reach the trip level in the read at edge $edge" }
         set last ""
         set shift ""
