@@ -140,7 +140,7 @@ The table below gives every row's worst figure over its corners from the clean-c
 
 .. include:: results.rst
 
-In the run of commit b877176 the pattern stopped with 'timestep too small' at ss, 0.6 V and fs, 0.6 V, and three pattern runs (ss at 0.8 V, sf at 0.6 and 0.8 V) were still running at the bench's time limit, so the pattern and write-window rows stay open. ngspice retries a failed time step from the diverged Newton iterate and the kit's PSP model has no voltage limiting, so one diverging attempt ends the run, and the remedies judged on the whole-macro decks (design notes) did not carry every deck. Outside the sign-off run, the same pattern deck with a charge tolerance of 1e-15 C (``make pattern_standin``, schematic periphery with the extracted array, on commit 48b9e16, whose netlist is that of the sign-off run) reached its end at ss and sf, 0.6 and 0.8 V:
+In the run of commit b877176 the pattern stopped with 'timestep too small' at ss, 0.6 V and fs, 0.6 V, and four pattern runs (ss at 0.8 V, sf at 0.6 and 0.8 V, fs at 0.8 V) were still running at the bench's time limit, so the pattern and write-window rows stay open. ngspice retries a failed time step from the diverged Newton iterate and the kit's PSP model has no voltage limiting, so one diverging attempt ends the run, and the remedies judged on the whole-macro decks (design notes) did not carry every deck. Outside the sign-off run, the same pattern deck with a charge tolerance of 1e-15 C (``make pattern_standin``, schematic periphery with the extracted array, on commit 48b9e16, whose netlist is that of the sign-off run) reached its end at ss and sf, 0.6 and 0.8 V:
 
 .. list-table::
    :header-rows: 1

@@ -1152,7 +1152,7 @@ Solver settings compared at tt, 0.6 V (open)
    The tt, 0.6 V pattern was to be run three times on the landing netlist, trapezoidal and gear at reltol 1e-3 (both with ``chgtol=1e-15``) beside the sign-off setting, and the reads compared. The two runs at reltol 1e-3 (``signoff sim ... pattern --corner tt --at vdd=0.6 -j 1`` with the options line changed in a scratch copy of commit 48b9e16) shared the 8 cores with nine other simulations and were stopped by the bench's 60-minute wall limit after 1,941 s (trapezoidal) and 1,960 s (gear) of CPU, so they gave no reads and no comparison exists yet.
 
 Pattern runs on the netlist with wire loads (open)
-   The clean-clone sign-off run of commit b877176 (extracted array, estimated wire loads, clock-gated write drivers, trapezoidal at reltol 1e-4) gave the pattern runs below. Four reached 64.25 us with no bit wrong. At ss, 0.6 V the run stopped at 49.598 us and at fs, 0.6 V at 3.5155 us, both with 'timestep too small' naming VREF, and the runs at ss, 0.8 V and at sf, 0.6 and 0.8 V were still running at the bench's 60-minute wall limit and gave nothing. The runs that ended took 3,244 to 3,556 s of analysis for 14,454 to 15,635 timepoints, so a pattern run now fills almost all of its bench's limit on a loaded machine, against the 75% that a whole-macro run may use.
+   The clean-clone sign-off run of commit b877176 (extracted array, estimated wire loads, clock-gated write drivers, trapezoidal at reltol 1e-4) gave the pattern runs below. Four reached 64.25 us with no bit wrong. At ss, 0.6 V the run stopped at 49.598 us and at fs, 0.6 V at 3.5155 us, both with 'timestep too small' naming VREF, and the runs at ss, 0.8 V, at sf, 0.6 and 0.8 V and at fs, 0.8 V were still running at the bench's 60-minute wall limit and gave nothing. The runs that ended took 3,244 to 3,556 s of analysis for 14,454 to 15,635 timepoints, so a pattern run now fills almost all of its bench's limit on a loaded machine, against the 75% that a whole-macro run may use.
 
    .. list-table::
       :header-rows: 1

@@ -40,7 +40,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - CPU time of the 64-cycle pattern
      - serious
      - Short periphery, KLU solver, 20 ns maximum step, long runs first in the limits file
-     - analysis time of each pattern run, printed in its log; in the sign-off run of commit b877176, on the netlist with estimated wire loads, the pattern runs that ended took 3,244 to 3,556 s against the bench's 60-minute limit and three were still running at it (open, ``cpu_budget`` in ``signoff/pending``)
+     - analysis time of each pattern run, printed in its log; in the sign-off run of commit b877176, on the netlist with estimated wire loads, the pattern runs that ended took 3,244 to 3,556 s against the bench's 60-minute limit and four were still running at it (open, ``cpu_budget`` in ``signoff/pending``)
    * - R7
      - A weakened read path moved model and transistors alike
      - serious
