@@ -4,7 +4,7 @@
 CONFIG  := signoff/kea_lowrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists benches bitcell layout test unit signoff pattern pattern_standin plots clean march_bench reset_test flow \
+.PHONY: all netlists benches bitcell layout test unit signoff pattern pattern_standin unique_standin plots clean march_bench reset_test flow \
         model_records testmode testmode_logic testmode_tight
 
 all: netlists benches layout
@@ -106,6 +106,11 @@ pattern: all
 pattern_standin: all
 	signoff sim $(CONFIG) pattern_tight --corner ss,sf --at vdd=0.6,0.8 -j 4 --out build/pattern_standin
 	cat build/pattern_standin/spec/table.md
+
+# the unique sequence with the tight charge tolerance, where the sign-off run stops
+unique_standin: all
+	signoff sim $(CONFIG) unique_tight --corner tt --at vdd=0.6 -j 1 --out build/unique_standin
+	cat build/unique_standin/spec/table.md
 
 # datasheet figures into doc, from fresh runs in build/plots
 VENV := build/venv

@@ -230,7 +230,10 @@ cout15  out15 0 10f
 * VDDA/2, signed so that the right side is positive.
 .control
 save v(vdda) v(rbl0) v(vref) v(sae) v(q0) v(xsa0.outr) v(xsa0.outv) i(vsa)
-tran 0.02n 400n
+* A 0.1 ns step ceiling agreed with a 20 ps one within 0.02 ns in decision
+* time, 0.7 mV in early and 1 mV in kick at every corner and supply, at a
+* seventh of the run time.
+tran 0.1n 400n
 
 * idle current of the 16 comparators before the first read
 meas tran idle avg i(vsa) from=2n to=9n
