@@ -1,4 +1,7 @@
 * array_read_ratio: read current of one accessed cell of the drawn kea_array against the
+* ----------------------------------------------------------------------------
+* array_read_ratio.sp   read ratio on the drawn array
+* ----------------------------------------------------------------------------
 * leakage of the 15 unaccessed cells on its bitline, with RBL held at VREF = VDDA - 0.15 V.
 * Row 0 is accessed (RWL high, FOOT at 0) and rows 1 to 15 are not (RWL low, FOOT at VDDA).
 * Column 0 holds Q = 1 in every row, column 1 holds Q = 1 in row 0 and Q = 0 below, so the

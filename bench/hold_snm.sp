@@ -1,4 +1,7 @@
 * hold_snm: Seevinck hold static noise margin of one kea_bitcell
+* ----------------------------------------------------------------------------
+* hold_snm.sp   Seevinck hold margin of one bit cell
+* ----------------------------------------------------------------------------
 * The cell is intact: WWL low, VVDD = VDDA, WBL, WBLB and RBL at VDDA, RWL low, FOOT at VDDA.
 * A voltage source forces the internal node Q while QB is read, then forces QB while Q
 * is read; each source reaches its node through a resistor that is 1 mOhm while it forces

@@ -1,4 +1,7 @@
 * read_ratio: read current of the accessed kea_bitcell against the leakage of 15 unaccessed
+* ----------------------------------------------------------------------------
+* read_ratio.sp   read current against the leakage of 15 cells
+* ----------------------------------------------------------------------------
 * cells on its bitline, with RBL held at VREF = VDDA - 0.15 V.
 * xa (accessed): Q = 1, RWL high, FOOT at 0. Unaccessed: RWL low, FOOT at VDDA, WWL low.
 * The worst data of an unaccessed cell is found by giving it both: xu1..xu15 hold Q = 1 and

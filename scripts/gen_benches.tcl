@@ -230,8 +230,29 @@ proc expectations {operations end file flags} {
     return $text
 }
 
+# banner lines of the decks, below the title line that ngspice reads first
+set descriptions {
+    access        "clock to data over alternate full-word reads"
+    decode        "WLEN against the last row select"
+    disturb       "unaddressed rows through 16 writes to one row"
+    flips         "every address bit switching, as in March C-"
+    model_access  "transistor reference of the model's access time"
+    pattern       "checkerboard and complement over 256 bits"
+    pattern_tight "pattern at a tight charge tolerance"
+    read_energy   "one 16-bit read from both supplies"
+    standby       "both supplies idle at the retention level"
+    standby_write "retention entered after a write"
+    unique        "a distinct word at every address, then rewrites"
+    unique_tight  "unique sequence at a tight charge tolerance"
+}
+
 proc write_file {name text} {
-    global folder
+    global folder descriptions
+    if {[file extension $name] eq ".sp"} {
+        set rule "* [string repeat - 76]"
+        set banner [list $rule "* $name   [dict get $descriptions [file rootname $name]]" $rule]
+        set text [join [linsert [split $text \n] 1 {*}$banner] \n]
+    }
     set file [open [file join $folder $name] w]
     puts -nonewline $file $text
     close $file

@@ -1,4 +1,7 @@
-# all.tcl   runs every tests/*.test in its own tclsh and prints 'N passed, N failed'.
+# ----------------------------------------------------------------------------
+# all.tcl   runs every test file and counts the cases
+# ----------------------------------------------------------------------------
+# Each tests/*.test runs in its own tclsh and the suite prints 'N passed, N failed'.
 # Exits non-zero on any failure, or when a file reports no count.
 set here [file dirname [file normalize [info script]]]
 set passed 0

@@ -65,11 +65,12 @@ The March C- controller's testbenches in Icarus, and the controller through the 
     make reset_test
     make flow
 
-Runs kept outside the sign-off run because of their length: the whole macro in test mode with the controller's gates in d_cosim at ss and ff, the same with a tight charge tolerance, the pattern at ss and sf with a tight charge tolerance, and the behavioural model's supply shmoo and whole March C- (into `doc/model_records.rst`):
+Runs kept outside the sign-off run because of their length: the whole macro in test mode with the controller's gates in d_cosim at ss and ff, the same with a tight charge tolerance, the pattern at ss and sf and the distinct-word sequence at tt with a tight charge tolerance, and the behavioural model's supply shmoo and whole March C- (into `doc/model_records.rst`):
 
     make testmode
     make testmode_tight
     make pattern_standin
+    make unique_standin
     make model_records
 
 The datasheet plots, from fresh runs:
