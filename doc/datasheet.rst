@@ -195,6 +195,6 @@ The hold butterfly and the read waveforms were made by ``make plots`` and the la
 6. Simulating the SPICE view
 ----------------------------
 
-The SPICE view is the core netlist (``cells/kea_core.spice`` with its leaf cells) and the array (``cells/kea_array.spice``, or the extraction of the drawn array). The project's whole-macro runs use trapezoidal integration at reltol 1e-4 with the KLU solver, a 100 ns maximum step and ``.ic`` on every cell's storage nodes and every output latch. With that setting alone, some runs stop with 'timestep too small' when one Newton attempt diverges on a node held by leakage alone, and the instant moves with any change of netlist or sequence. The pattern at ss and sf and the test-mode bench at ss and ff stopped in this way (design notes).
+The SPICE view is the core netlist (``cells/kea_core.spice`` with its leaf cells) and the array (``cells/kea_array.spice``, or the extraction of the drawn array). The project's whole-macro runs use trapezoidal integration at reltol 1e-4 with the KLU solver, a 100 ns maximum step and ``.ic`` on every cell's storage nodes and every output latch. The sign-off pattern deck sets reltol 1e-3 with trtol 1 on top of it, which saves 12% of its Newton iterations and read the same at tt, 0.6 V as the header's setting (design notes). With these settings alone, some runs stop with 'timestep too small' when one Newton attempt diverges on a node held by leakage alone, and the instant moves with any change of netlist or sequence. The pattern at ss and sf and the test-mode bench at ss and ff stopped in this way (design notes).
 
 Adding a charge tolerance of 1e-15 C (``.option chgtol=1e-15``) to that setting carried every whole-macro run made with it to its end: the stand-in pattern at ss and sf, 0.6 and 0.8 V, on two netlists (commits 82eae61 and 48b9e16), and the access, model_access, disturb, standby and standby_write benches of every sign-off run. It costs about 2.4 times the timepoints. On commit 48b9e16 the stand-in pattern at ss, 0.6 V took 36,047 timepoints, against 15,234 for the sign-off pattern at tt, 0.6 V, and on commit 82eae61 the four stand-in runs took 3,525 to 3,752 s of analysis each on one core. This setting is recommended for any whole-macro simulation. After the test-mode deck's transient stopped, ngspice's batch mode ran it a second time from the deck's ``.tran`` line once the control section had ended, which cost 5,256 s at ff and gave nothing. That deck carries a ``.meas`` line outside its control section, and the pattern decks, which carry none, were not run twice after a stop.

@@ -922,6 +922,8 @@ Stand-in pattern runs with the tight charge tolerance
         - 8,137
         - 35,403
 
+   The distinct-word sequence of the unique bench stopped at tt, 0.6 V in the sign-off run of commit b877176 (1.5176 us). Its stand-in with the tight charge tolerance (``make unique_standin``, ``signoff sim`` on commit 492a110, the netlist of that run) reached 36.25 us with no bit wrong and a smallest sense margin of 129.92 mV, after 2,531 s of analysis and 18,747 timepoints on one core.
+
 Reset devices on the comparator's regenerative sources (not kept)
    The third remedy aimed at the node that the sf, 0.6 V stop named first. A minimum pMOS (0.15/0.13 um) from each regenerative source of ``kea_sense`` (SR and SV) to VDDA, gated by SAE, held both nodes at VDDA between reads, where before they were reached only through a regenerative nMOS passing a high level. Everything else was the netlist of the sign-off run of commit aab03ad (extracted array, schematic periphery). The runs were ``signoff sim`` of each bench at the corners below, side by side on the 8 cores, on an unmerged branch.
 
