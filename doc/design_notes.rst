@@ -1150,8 +1150,8 @@ WLEN behind the last row select
 
    WLEN follows the last row select at every corner and supply, by least at ff, 0.8 V. There, five mismatch samples (``--samples 5`` at ff, 0.8 V, the same commit) gave a lead of 0.184 to 0.282 ns with a sigma of 0.045 ns, and the enables followed by 0.748 to 0.886 ns. The project row decode_lead holds the lead above 0 at every corner at both supplies, without mismatch.
 
-Solver settings compared at tt, 0.6 V (open)
-   The whole pattern at tt, 0.6 V was run on the netlist of commit 48b9e16 with four solver settings, by plain ngspice on the deck that the sign-off run of commit b877176 had made, changing only the options line, eight runs side by side on 8 cores. Every run reached 64.25 us with no bit wrong, and the reads agree, as the table below shows. ``trtol=1`` keeps the product of reltol and trtol that sets the step (1e-3) close to the header's (7e-4), so these runs do not repeat the earlier run at the default trtol of 7 that read 136 bits wrong. The two runs asked for at reltol 1e-3 with ``chgtol=1e-15`` and the default trtol are listed at the end of this entry.
+Solver settings compared at tt, 0.6 V
+   The whole pattern at tt, 0.6 V was run on the netlist of commit 48b9e16 with four solver settings, by plain ngspice on the deck that the sign-off run of commit b877176 had made, changing only the options line, eight runs side by side on 8 cores. The last two settings of the table ran afterwards with four and then two runs beside them. Every run reached 64.25 us with no bit wrong, and the smallest sense margins lie within 0.42 mV and the shortest write windows within 0.58 ns of each other. ``trtol=1`` keeps the product of reltol and trtol that sets the step (1e-3) close to the header's (7e-4). At the default trtol of 7 with ``chgtol=1e-15`` the same setting had read 136 bits wrong on an earlier netlist, whose comparator decided a 134 mV input the wrong way, and on this netlist it reads every bit right.
 
    .. list-table::
       :header-rows: 1
@@ -1191,8 +1191,22 @@ Solver settings compared at tt, 0.6 V (open)
         - 3,033
         - 18,509
         - 78,547
+      * - trapezoidal, reltol 1e-3, chgtol 1e-15
+        - 0
+        - 151.258
+        - 492.662
+        - 1,893
+        - 10,962
+        - 53,620
+      * - gear, reltol 1e-3, chgtol 1e-15
+        - 0
+        - 151.580
+        - 492.784
+        - 2,692
+        - 17,817
+        - 76,527
 
-   With the trapezoidal setting at reltol 1e-3 and trtol 1 the ss, 0.6 V pattern stopped at 21.5998 us ('timestep too small', vref named, 1,013 s), and the sf, 0.6 V pattern reached its end with no bit wrong (smallest sense margin 153.52 mV, shortest write window 491.74 ns, 2,646 s, 14,266 timepoints).
+   With the trapezoidal setting at reltol 1e-3 and trtol 1 the ss, 0.6 V pattern stopped at 21.5998 us ('timestep too small', vref named, 1,013 s), and the sf, 0.6 V pattern reached its end with no bit wrong (smallest sense margin 153.52 mV, shortest write window 491.74 ns, 2,646 s, 14,266 timepoints). The sign-off pattern deck now carries this setting (``signoff sim`` at tt, 0.6 V gave the same 13,197 timepoints and 151.672 mV, and at tt, 0.5 V it reached 128.5 us with no bit wrong, 150.86 mV and 976.42 ns in 2,317 s).
 
 Pattern runs on the netlist with wire loads (open)
    The clean-clone sign-off run of commit b877176 (extracted array, estimated wire loads, clock-gated write drivers, trapezoidal at reltol 1e-4) gave the pattern runs below. Four reached 64.25 us with no bit wrong. At ss, 0.6 V the run stopped at 49.598 us and at fs, 0.6 V at 3.5155 us, both with 'timestep too small' naming VREF, and the runs at ss, 0.8 V, at sf, 0.6 and 0.8 V and at fs, 0.8 V were still running at the bench's 60-minute wall limit and gave nothing. The runs that ended took 3,244 to 3,556 s of analysis for 14,454 to 15,635 timepoints, so a pattern run now fills almost all of its bench's limit on a loaded machine, against the 75% that a whole-macro run may use.

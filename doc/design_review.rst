@@ -222,17 +222,17 @@ The landed netlists, benches, controller, model, flow scripts, tests and documen
      - The sense bench's RBL fell about 20 mV between its switch opening and SAE, so its stated inputs were not those at the decision
      - serious
      - RBL set so that the level at SAE is the stated input, which the bench prints
-     - sense bench at every corner; sense_reads, sense_early and sense_early_mismatch
+     - open, the sense bench with the input probe and the trimmed set levels is built and run outside the main line, and its figures are to be retaken with the 0.1 ns step ceiling before it replaces the present bench; rows sense_reads, sense_early and a new sense_early_mismatch
    * - R34
      - The periphery had no wire load, and the decode replica led the last row select by 0.2 ns at ff, 0.8 V without one
      - serious
      - Estimated wire capacitance on every periphery net longer than one cell, in the macro, in the replica's copies and in the benches that rebuild such nets, from one shared list of lengths
-     - project row decode_lead at every corner at 0.6 and 0.8 V; every whole-macro row, pins, sense_margin and sense_timing
+     - project row decode_lead at every corner at 0.6 and 0.8 V; every whole-macro row; the same loads in the pins, sense-margin and sense benches are open with the sense bench above
    * - R35
      - The level-shifter row held sf while ss, 0 C with VDDH 1.32 V was slower, and its bench drove the shifter from an inverter
      - moderate
      - The bench drives the shifter from the comparator's SR latch, and the row holds ss with VDDH 1.32 V as well
-     - lshift_delay at ss and sf
+     - open with the sense bench above, lshift_delay held at sf until it lands (``signoff sim`` of that bench on the schematic at ss, 0 C, VDDH 1.32 V gave 31.5 ns in the worst of 30 samples with the latch drive)
    * - R36
      - Worst picks tested in one order only, failure tests passing on any stderr output, and a write-margin search that printed 598 mV when the cell flipped at every level
      - moderate
