@@ -45,7 +45,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A weakened read path moved model and transistors alike
      - serious
      - Model prints its sense margin, held at 1.5 or more
-     - project row model_margin at every corner, 30 samples; the planted halved replica load fails it, and the planted exchanged comparator inputs fail sense_reads
+     - project row model_margin at every corner, 30 samples, and model_margin_nominal without mismatch; the planted halved replica load fails the nominal row (1.444 at sf against 1.5), and the planted exchanged comparator inputs fail sense_reads
    * - R8
      - Access measured on one read gave at most one output edge
      - moderate

@@ -28,6 +28,7 @@ array set sources [list \
     model_access "model against the extracted array" \
     model_replica "model against the extracted array" \
     model_margin "model from schematic blocks" \
+    model_margin_nominal "model from schematic blocks" \
     march_bench "model and controller RTL in Icarus" \
     reset_unknown "controller RTL in Icarus"]
 
