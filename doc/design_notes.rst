@@ -1266,6 +1266,8 @@ Pattern runs on the netlist with wire loads (open)
 
    The same ss, 0.6 V deck run by plain ngspice with a PSP build that prints diverging terminals (diagnosis only, rebuilt from the kit's Verilog-A on this machine) did not stop. It reached 64.25 us with no bit wrong (smallest sense margin 153.18 mV, shortest write window 474.56 ns, 16,466 timepoints), so the rebuilt model does not reproduce the sign-off build's arithmetic exactly, and the diverging devices of these stops were not found.
 
+   In the clean-clone sign-off run of commit 2c7a54b, on the same netlist with the pattern deck at reltol 1e-3 and trtol 1, the pattern reached 64.25 us with no bit wrong at tt, ff, sf and fs at 0.6 and 0.8 V (smallest sense margin 151.52 mV at fs, 0.6 V, shortest write window 491.74 ns at sf, 0.6 V, 12,407 to 14,266 timepoints) and at tt, 0.5 V (150.86 mV, 976.42 ns). At ss it stopped at 21.5998 us (0.6 V) and 30.5155 us (0.8 V), with vref named.
+
 Sign-off run over its time limit (open)
    The CI run of commit 5f70ac5 did not end within its 7,200 s limit. On this machine the tt, 0.6 V pattern took 2,785 s of analysis with eight pattern runs side by side (70,718 Newton iterations), against 1,710 s and 11,963 timepoints on the netlist before the wire loads and the clock-gated write drivers (sign-off run of commit aab03ad). The runs of all rows share the 8 cores in row order, so the macro's rows end when about an eighth of their CPU time has passed. That was about 840 CPU-minutes, estimated from the run folders of the sign-off run of commit b877176 scaled to a machine with nothing else on it, or about 105 minutes, and the planted faults added 14 minutes after it. Four changes cut it.
 
@@ -1274,7 +1276,8 @@ Sign-off run over its time limit (open)
    * The pin search runs over -20 to 30 ns in 12 trials of 150 ns, in place of -40 to 100 ns in 14 trials of 300 ns. A run took about 35 s against 84 s, and setup and hold moved by at most 0.09 ns in the first eight tt samples.
    * The exchanged comparator inputs are planted against sense_reads (ten runs of under a minute) in place of the address-flip run at ss, which took about ten minutes alone at the end of the run.
 
-   The measured time of the next clean-clone run is in the cpu_budget row of the pending list.
+   The clean-clone sign-off run of commit 2c7a54b, which carries these changes, took 7,232 s on 8 cores with nothing else on them: the macro's rows 5,857 s and its planted faults 1,278 s. The pattern runs took 2,076 to 2,463 s of analysis with eight side by side (tt, 0.6 V 2,320 s), and the stretch run at 0.5 V, which now reached its end, 2,894 s. The faults took that long because the halved replica load was run on all 150 samples of model_margin, two runs at a time. It now fails a nominal row, model_margin_nominal, of five runs (``signoff sim`` at five corners: 2.45 to 3.34 without the fault and 1.444 at sf with it, against 1.5), and the whole run has not been repeated since.
+
 
 Plot script behind the sense-margin deck
    The read-waveform plot edits the sense-margin deck to write each read's curves, and it looked for a ``tran 0.5n 300n`` line at the start of a line. Once the deck gained its 5 ns step ceiling and its indented control section, ``make plots`` stopped with "the sense margin deck no longer has its save and tran lines". The script now accepts the indented line with the ceiling and keeps the ceiling in the edited deck.
