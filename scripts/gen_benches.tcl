@@ -167,22 +167,29 @@ proc deck {title operations body {supply ""} {reference ""} {start 1} {array ""}
 # On the extracted array, trapezoidal runs of these benches stopped with
 # 'timestep too small' while 16 cells flipped on a floated row supply, and
 # ran through with a charge tolerance of 1e-15 C at twice the timepoints.
-# The pattern and unique benches keep the default, since twice their cost
-# does not fit CI and both run through without it.
-set tight {access model_access disturb standby standby_write pattern_tight unique_tight}
-
+# The pattern and unique benches keep the default charge tolerance, since
+# twice their cost does not fit CI; their stand-ins carry the tight one.
+#
 # The pattern runs at a looser Newton tolerance, with its step control close
 # to the header's (reltol times trtol 1e-3 against 7e-4). At tt, 0.6 V its
 # reads, smallest sense margin and shortest write window agreed with the
 # header's setting within 0.1 mV and 0.5 ns, at 12% fewer Newton iterations.
-set loose {pattern}
+set options {
+    access        chgtol=1e-15
+    model_access  chgtol=1e-15
+    disturb       chgtol=1e-15
+    standby       chgtol=1e-15
+    standby_write chgtol=1e-15
+    pattern_tight chgtol=1e-15
+    unique_tight  chgtol=1e-15
+    pattern       "reltol=1e-3 trtol=1"
+}
 
 proc solve {end name} {
-    global tight loose
+    global options
     if {![regexp {^[0-9.]+[a-z]*$} $end]} { set end "\{$end\}" }
     set text ""
-    if {$name in $tight} { append text "\n.option chgtol=1e-15" }
-    if {$name in $loose} { append text "\n.option reltol=1e-3 trtol=1" }
+    if {[dict exists $options $name]} { append text "\n.option [dict get $options $name]" }
     append text "\n.tran 1n $end 0 100n\n.control\nrun\n"
     append text "rusage time\nrusage tranpoints\nrusage traniter\n"
     return $text
