@@ -136,11 +136,11 @@ The whole test takes 803 counted edges, and with the edge that samples each STAR
 
 The figures of the macro come from the sign-off runs of the project's two configurations, which simulate every row of the specification at its corners. The single-cell rows and the whole-macro rows use the extracted array, and the rest of the periphery is simulated from its schematic. The controller's figures come from two Icarus testbenches around the real-number behavioural model (March C- checks and unknown outputs after reset) and from the stock OpenROAD flow for ihp-sg13g2, which reports router markers and the worst setup and hold slack at the slow and fast corners with a 5% derate. The behavioural model takes its parameters from block simulations at the same corner, run by the model bench through the corner's models and the cells' netlists. A decode deck (clock buffer with every register and write driver on CK, address registers, decoder, timing block and row drivers, with the core's wire estimates) gives the delay from the CLK pin to RWL at VDDA/2 in a read of row 0 after a write of row 15, and the start term from there until the read stacks conduct. A replica deck gives the trip level of the sense-enable input, the loads of the replica and of one read column as charge over swing, and their DC read currents with RWL at VDDA and the foot at its lift. A comparator deck fires the 16 comparators from a replica bitline falling at the model's own rate, and a shifter deck drives two level shifters from their latches. The model's access time is the sum of these terms, and its replica term and access time are compared with the spans of the same events in a whole-macro run of one write and three reads on the extracted array. The model_margin row takes the model's sense margin over 30 samples of replica and cell mismatch drawn together.
 
-The table below gives every row's worst figure over its corners from the clean-clone sign-off run of commit aab03ad, on the netlist before the estimated wire loads and the clock-gated write drivers. The clean-clone run of commit b877176, on the present netlist, had not ended when this datasheet was last written, so its table is not included yet, and the figures of that run given in the text were read from its run folders. Rows that missed stand in ``signoff/pending`` with their reasons, and the whole-macro runs that stopped gave no figure.
+The table below gives every row's worst figure over its corners from the clean-clone sign-off run of commit 2c7a54b, on the present netlist. Rows that missed stand in ``signoff/pending`` with their reasons, and the whole-macro runs that stopped gave no figure.
 
 .. include:: results.rst
 
-In the run of commit b877176 the pattern stopped with 'timestep too small' at ss, 0.6 V and fs, 0.6 V, and four pattern runs (ss at 0.8 V, sf at 0.6 and 0.8 V, fs at 0.8 V) were still running at the bench's time limit, so the pattern and write-window rows stay open. ngspice retries a failed time step from the diverged Newton iterate and the kit's PSP model has no voltage limiting, so one diverging attempt ends the run, and the remedies judged on the whole-macro decks (design notes) did not carry every deck. Outside the sign-off run, the same pattern deck with a charge tolerance of 1e-15 C (``make pattern_standin``, schematic periphery with the extracted array, on commit 48b9e16, whose netlist is that of the sign-off run) reached its end at ss and sf, 0.6 and 0.8 V:
+In that run the pattern reached its end with 0 bits wrong at tt, ff, sf and fs, 0.6 and 0.8 V, and stopped with 'timestep too small' at ss, 0.6 and 0.8 V, so the pattern and write-window rows stay open. ngspice retries a failed time step from the diverged Newton iterate and the kit's PSP model has no voltage limiting, so one diverging attempt ends the run, and the remedies judged on the whole-macro decks (design notes) did not carry every deck. Outside the sign-off run, the same pattern deck with a charge tolerance of 1e-15 C (``make pattern_standin``, schematic periphery with the extracted array, on commit 48b9e16, whose netlist is that of the sign-off run) reached its end at ss and sf, 0.6 and 0.8 V:
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +166,7 @@ In the run of commit b877176 the pattern stopped with 'timestep too small' at ss
      - 155.97
      - 498.02
 
-The model's long records were run outside the sign-off run (``make model_records`` at tt and ss on commit 2fc4be3), before the model's start term was added, and they were not run at ff, sf or fs. The table below, written by ``scripts/model_records.tcl``, gives the model's access time and sense margin at each supply and whether the whole March C- with both retention pauses passed at clock periods of 1 and 2 us.
+The model's long records were run outside the sign-off run (``make model_records`` at tt and ss on commit 2fc4be3) with the earlier controller, which ran March C- on solid words only, before the model's start term was added, and they were not run at ff, sf or fs. The table below, written by ``scripts/model_records.tcl``, gives the model's access time and sense margin at each supply and whether the whole March C- with both retention pauses passed at clock periods of 1 and 2 us.
 
 .. include:: model_records.rst
 
